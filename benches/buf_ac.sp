@@ -1,0 +1,58 @@
+henbias buf_ac: buffer loop gain by double injection at the VBIAS and VBFB join, at code
+.param code=1024
+.param tstop={max(20e-6, 6e-3/code)}
+.csparam cstop={tstop}
+.include benches/drive.inc
+.include benches/blocks.inc
+
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vpd pds 0 0
+rpd pds pd 1k
+
+* vsn sensed at its own node
+rsense vsn vsns 0.001
+
+* injection: a series voltage source from vbias (driver side) to vbfb (replica gate), and
+* a shunt current into vbias; the transient step of 1 mV checks the closed loop
+vinj vbias vbfb dc 0 ac 1 pwl(0 0 1u 0 1.01u -1m)
+iinj 0 vbias dc 0 ac 0
+
+* the wake latch is set in normal operation
+.nodeset v(ready)={vdd}
+
+.control
+set num_threads=1
+op
+ac dec 20 1 1e9
+let tv = -v(vbias) / v(vbfb)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1 1e9
+let ti = -(i(vinj) - 1) / i(vinj)
+let tv2 = ac1.tv
+let t = (tv2 * ti - 1) / (tv2 + ti + 2)
+let t_db = db(t)
+let t_deg = cph(t) * 180 / pi
+meas ac ugf_hz when t_db=0 fall=1
+meas ac ph_ugf find t_deg at=ugf_hz
+* phase taken in (-360, 0] degrees
+let pm_deg = 180 + ph_ugf - 360 * ceil(ph_ugf / 360)
+let ugf_khz = ugf_hz / 1e3
+echo "pm_deg = $&pm_deg"
+echo "ugf_khz = $&ugf_khz"
+
+alter @iinj[acmag] = 0
+tran 5n $&cstop 0 20n
+let t_end = cstop
+let t_tail = 0.9 * cstop
+* vbias steps down by 1 mV; overshoot is how far it runs below its final value
+meas tran vb_start avg v(vbias) from=0.5u to=1u
+meas tran vb_end avg v(vbias) from=$&t_tail to=$&t_end
+meas tran vb_min min v(vbias) from=1u to=$&t_end
+let step_mv = (vb_end - vb_start) * 1e3
+let overshoot_pct = 100 * (vb_end - vb_min) / (vb_start - vb_end)
+echo "step_overshoot_pct = $&overshoot_pct"
+echo "step_mv = $&step_mv"
+.endc
+.end
