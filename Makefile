@@ -4,9 +4,11 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {gsub(/"/, 
 PYTHON ?= python3
 PYPKGS := numpy scipy matplotlib pytest
 
-.PHONY: all deps sim test pytest signoff pending clean
+.PHONY: all deps cells sim test pytest signoff pending clean
 
-all: deps
+GENERATED := cells/hb_master.spice cells/hb_splitter.spice cells/hb_reg.spice
+
+all: deps cells
 	signoff sim $(CONFIG) wake --corner tt
 
 deps:
@@ -16,17 +18,20 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q $(PYPKGS)
 
-sim: deps
+sim: deps cells
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
 	  *) echo "error: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+cells:
+	@for script in $(GENERATED:.spice=.py); do $(PYTHON) $$script || exit 1; done
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps cells
 	signoff run $(CONFIG)
 
 pending:

@@ -35,8 +35,9 @@ rc11 c11s code11 1k
 rc12 c12s code12 1k
 rc13 c13s code13 1k
 
-* shifted source on
-essen ssens 0 vdd_src 0 1
+* shifted source, on unless the bench sets ssen
+.param ssen=1
+essen ssens 0 vdd_src 0 {ssen}
 rssen ssens ssen 1k
 
 * output drain at 0.9 V; viout reads the output current, viref the VDREF current

@@ -7,7 +7,7 @@ xenable gate PD feed VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29
 
 * split gate
 xupper gate gate VNREF VSS sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide and short, saturated
-xlower VNREF gate VSS VSS sky130_fd_pr__nfet_01v8 l=11 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets vnref near 0.33 v at tt, 27 c
+xlower VNREF gate VSS VSS sky130_fd_pr__nfet_01v8 l=11 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ length sets vnref near 0.32 v at tt, 27 c
 
 * power down
 xclamp_gate gate PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current to carry

@@ -1,43 +1,50 @@
+* typed out by cells/hb_reg.py
 .subckt hb_reg VDD VSS PD SSEN RAISE VBP VBN VNREF VSN VSNS READY
 
-* control logic
-xpd_inv_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xpd_inv_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xoff_pa off pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xoff_pb off SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xoff_na off pd_b off_mid VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xoff_nb off_mid SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xoff_inv_p off_b off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xoff_inv_n off_b off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xhold_vsn_pa hold_vsn_mid armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xhold_vsn_pb hold_vsn q hold_vsn_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xhold_vsn_na hold_vsn armed VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xhold_vsn_nb hold_vsn q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xrelease_p release hold_vsn VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xrelease_n release hold_vsn VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xtie_logic_pa tie release VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xtie_logic_pb tie off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xtie_logic_na tie release tie_logic_mid VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xtie_logic_nb tie_logic_mid off_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xraise_inv_p raise_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xraise_inv_n raise_b RAISE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xlift_pa lift_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xlift_pb lift_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xlift_na lift_b RAISE lift_mid VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xlift_nb lift_mid q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+* control logic, long devices against leakage at ff, 70 c
+xpd_inv_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xpd_inv_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xssen_inv_p ssen_b SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xssen_inv_n ssen_b SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xraise_inv_p raise_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xraise_inv_n raise_b RAISE VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xoff_pa off pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xoff_pb off SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xoff_na off pd_b off_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xoff_nb off_mid SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xoff_inv_p off_b off VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xoff_inv_n off_b off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
 
-* preset is high from the pd edge until ready is set
-xpreset_pa preset_mid raise_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xpreset_pb preset q preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xpreset_na preset raise_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xpreset_nb preset q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xpreset_inv_p preset_b preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xpreset_inv_n preset_b preset VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+* vsn tie, on under pd, without ssen, and until armed
+xunarmed_pa unarmed_mid armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
+xunarmed_pb unarmed q unarmed_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
+xunarmed_na unarmed armed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xunarmed_nb unarmed q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xrelease_p release unarmed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xrelease_n release unarmed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xtie_logic_pa tie release VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xtie_logic_pb tie off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xtie_logic_na tie release tie_logic_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xtie_logic_nb tie_logic_mid off_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+
+* tail lift while raise is high after ready
+xlift_pa lift_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xlift_pb lift_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xlift_na lift_b RAISE lift_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+xlift_nb lift_mid q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+
+* preset while raise is high before ready
+xpreset_pa preset_mid raise_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
+xpreset_pb preset q preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
+xpreset_na preset raise_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xpreset_nb preset q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xpreset_inv_p preset_b preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xpreset_inv_n preset_b preset VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
 
 * holdup
 xhold_switch hold_src off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops under a millivolt at 6 ua
 xhold VSN VBP hold_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 2 ua
-xhold_extra_switch extra_src preset_b hold_src VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+xhold_extra_switch extra_src preset_b hold_src VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop at 4 ua
 xhold_extra VSN VBP extra_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triples the holdup while vsn charges
 
 * ota tail
@@ -84,10 +91,9 @@ xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 
 xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
 xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcomp_diode
 xcomp_clear comp_out q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the second stage off after ready
-xcomp_idle comp_out im_low VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the second stage off until im flows
 xgain set_b comp_out VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
 xgain_load set_b VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, carries current only while tripping
-xgain_hold set_b im_ok VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds set_b high until im flows
+xgain_hold set_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds set_b high under pd
 
 * arming
 * vsn and vnref both start at vss, where the comparator already reads tripped. vsn is
@@ -97,61 +103,58 @@ xarm_copy arm_b comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29
 xarm_top arm_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two strings of three units give 2/3 of the tail
 xarm_middle arm_2 VBP arm_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 xarm_bottom arm_b VBP arm_2 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xarm_hold arm_b im_ok VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds arm_b high until im flows
+xarm_hold arm_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds arm_b high under pd
 
-* im detector, high until the bias current flows
-xim_sink im_low VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, im
-xim_switch im_1 q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once ready is set
-xim_pull_1 im_2 VSS im_1 VDD sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four long units, about 0.1 ua
-xim_pull_2 im_3 VSS im_2 VDD sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
-xim_pull_3 im_4 VSS im_3 VDD sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
-xim_pull_4 im_low VSS im_4 VDD sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series unit
-xim_inv_p im_ok im_low VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xim_inv_n im_ok im_low VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+* enable, charged by im/2 once im flows, so that the comparator has settled before
+* either latch can be set
+xenable_1 enable_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two series units give im/2
+xenable_2 enable VBP enable_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xenable_clear enable PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current to carry
+xenable_cap enable VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, about 0.1 us at im/2
 
 * arm latch, cleared by pd and on power-up
-xarm_request_pa arm_request_mid arm_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xarm_request_pb arm_request im_low arm_request_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xarm_request_na arm_request arm_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xarm_request_nb arm_request im_low VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xarmedb_pa armedb_mid arm_request VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
-xarmedb_pb armed_b armed armedb_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
-xarmedb_na armed_b arm_request VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xarmedb_nb armed_b armed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xarmed_pa armed_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xarmed_pb armed armed_b armed_mid VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xarmed_na armed PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
-xarmed_nb armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+* both latches are set only through an nfet on enable, and their capacitors hold them
+* cleared while the supply is too low for the logic
+xarm_request_p arm_request arm_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xarm_request_n arm_request arm_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xarmedb_pa armedb_mid arm_request VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
+xarmedb_pb armed_b armed armedb_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
+xarmedb_na armedb_low arm_request VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
+xarmedb_enable armed_b enable armedb_low VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
+xarmedb_nb armed_b armed VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
+xarmed_pa armed_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xarmed_pb armed armed_b armed_mid VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xarmed_na armed PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+xarmed_nb armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+xarmed_hold armed_b VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp
+xarmed_clear armed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff
 
-* set is high once armed and tripped with im flowing, or at once without ssen
-xgo_pa go_1 set_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ tripled for the series stack
-xgo_pb go_2 armed_b go_1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ tripled for the series stack
-xgo_pc go im_low go_2 VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ tripled for the series stack
-xgo_na go set_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xgo_nb go armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xgo_nc go im_low VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xgo_inv_p go_b go VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xgo_inv_n go_b go VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xset_pa set go_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xset_pb set SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xset_na set go_b set_mid VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xset_nb set_mid SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+* go is high once armed and tripped
+xgo_pa go_mid set_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
+xgo_pb go armed_b go_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
+xgo_na go set_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xgo_nb go armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
 
-* ready latch, cleared by pd and on power-up
-xqb_pa qb_mid set VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
-xqb_pb q_b q qb_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
-xqb_na q_b set VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xqb_nb q_b q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xq_pa q_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xq_pb q q_b q_mid VDD sky130_fd_pr__pfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xq_na q PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
-xq_nb q q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+* ready latch, set by go or at once without ssen, cleared by pd and on power-up
+xqb_pa qb_1 go VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up
+xqb_pb qb_2 ssen_b qb_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up
+xqb_pc q_b q qb_2 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up
+xqb_na qb_low go VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
+xqb_enable q_b enable qb_low VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
+xqb_nb q_b ssen_b VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
+xqb_nc q_b q VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
+xq_pa q_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xq_pb q q_b q_mid VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xq_na q PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+xq_nb q q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+xq_hold q_b VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp
+xq_clear q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff
 
 * output buffer
-xready_inv_p ready_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xready_inv_n ready_b q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xready_p READY ready_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wire to the master
-xready_n READY ready_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wire to the master
+xready_inv_p ready_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xready_inv_n ready_b q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+xready_p READY ready_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wire to the master
+xready_n READY ready_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wire to the master
 
 * wire loads
 cw_shunt_gate shunt_gate VSS 5f

@@ -1,3 +1,4 @@
+* typed out by cells/hb_splitter.py
 .subckt hb_splitter VDD VSS PD BOOST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 CODE11 CODE12 CODE13 IM_SPL IB IB2
 
 * ladder, common gate vg, im pulled out at IM_SPL
@@ -76,34 +77,34 @@ xswd1 dump cb1 d1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0
 xswo0 out CODE0 d0 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswd0 dump cb0 d0 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswt dump VDD dt VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the leg drains
-xicb13n cb13 CODE13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb13p cb13 CODE13 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb12n cb12 CODE12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb12p cb12 CODE12 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb11n cb11 CODE11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb11p cb11 CODE11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb10n cb10 CODE10 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb10p cb10 CODE10 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb9n cb9 CODE9 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb9p cb9 CODE9 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb8n cb8 CODE8 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb8p cb8 CODE8 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb7n cb7 CODE7 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb7p cb7 CODE7 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb6n cb6 CODE6 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb6p cb6 CODE6 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb5n cb5 CODE5 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb5p cb5 CODE5 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb4n cb4 CODE4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb4p cb4 CODE4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb3n cb3 CODE3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb3p cb3 CODE3 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb2n cb2 CODE2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb2p cb2 CODE2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb1n cb1 CODE1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb1p cb1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xicb0n cb0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xicb0p cb0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb13n cb13 CODE13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 keeps leakage near 1 na at ff_hot under pd
+xicb13p cb13 CODE13 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb12n cb12 CODE12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb12p cb12 CODE12 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb11n cb11 CODE11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb11p cb11 CODE11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb10n cb10 CODE10 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb10p cb10 CODE10 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb9n cb9 CODE9 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb9p cb9 CODE9 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb8n cb8 CODE8 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb8p cb8 CODE8 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb7n cb7 CODE7 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb7p cb7 CODE7 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb6n cb6 CODE6 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb6p cb6 CODE6 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb5n cb5 CODE5 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb5p cb5 CODE5 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb4n cb4 CODE4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb4p cb4 CODE4 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb3n cb3 CODE3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb3p cb3 CODE3 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb2n cb2 CODE2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb2p cb2 CODE2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb1n cb1 CODE1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb1p cb1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xicb0n cb0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xicb0p cb0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * out mirror
 xpout out out VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for 3% at code 64
@@ -119,11 +120,13 @@ xdgoff dg boostb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 a
 * join, tapered
 * jn falls through a starved pull-down, so the join opens over a few hundred ns after boost
 xjoin out jn dump VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries up to im
-xjnp jn boostb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xjnn jn boostb VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the taper
-xcjn jn VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pf
-xibstn boostb BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xibstp boostb BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xjnp jn boostb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xjnn jn boostb VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the taper
+xcjn jn VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xibstn boostb BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xibstp boostb BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xipdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xipdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gate bias
 * out and dump copies always sum to im/16, which sets vg on two stacked diodes
@@ -131,11 +134,16 @@ xvgo vg out VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.
 xvgd vg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xvg1 vg vg vgm VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvg2 vgm vgm VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* start: with vg low the master pulls IM_SPL to ground and dump rises, so xkick feeds vg until
-* the ladder conducts. it stays off in operation, where dump - IM_SPL is below a pfet threshold
-xkick kk IM_SPL dump VDD sky130_fd_pr__pfet_01v8 l=20 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the kick
-xkicksw vg PD kk VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvgoff vg PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up kick
+* q is precharged under pd and follows vdd on a supply ramp, so after either wake a follower
+* lifts vg at once. the im/16 copies alone would take microseconds to charge the ladder gates.
+xqpre q pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcq q VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff
+xqdis q vg VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lets the kick run about 100 ns past vg = vth
+xkick VDD q kk VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkicksw kk pdb vg VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvgoff vg PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_out out VSS 10f

@@ -1,0 +1,16 @@
+"""MOS instance lines with the junction geometry typed out, for the cell scripts."""
+
+
+def number(value):
+    return ("%.4f" % value).rstrip("0").rstrip(".")
+
+
+def mos(name, drain, gate, source, body, device, length, width, m=1, note=None):
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    line = ("x%s %s %s %s %s sky130_fd_pr__%s l=%s w=%s nf=1 m=%d mult=%d ad=%s as=%s pd=%s ps=%s"
+            % (name, drain, gate, source, body, device, number(length), number(width), m,
+               m, number(area), number(area), number(perimeter), number(perimeter)))
+    if note:
+        line += " $ " + note
+    return line
