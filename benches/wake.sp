@@ -12,6 +12,9 @@ rpd pds pd 1k
 .save v(vdd_src) i(vvdd) i(viout) i(viref) v(vsn) v(vbias) v(xdut.x) v(xdut.boost) v(xdut.ready)
 .save @m.xdut.xmaster.xmref.msky130_fd_pr__nfet_01v8[id]
 
+* the wake latch is set in the operating point taken after the transient
+.nodeset v(xdut.ready)={vdd}
+
 .control
 set num_threads=1
 tran 5n 25u 0 10n
@@ -29,8 +32,14 @@ meas tran vsn_end avg v(vsn) from=24u to=25u
 meas tran vsn_peak max v(vsn) from=5u to=25u
 meas tran x_end avg v(xdut.x) from=24u to=25u
 
-* settling: last sample outside 1% of the final current
-let outside = abs(iout/iout_end - 1) gt 0.01
+* settling: last sample outside 1% of the final current, which is the operating point of the
+* woken generator, because the transient may still be creeping at its end
+alter @vpd[pwl] = [ 0 0 1 0 ]
+op
+let iout_final = i(viout)
+set iout_final = "$&iout_final"
+setplot tran1
+let outside = abs(iout/$iout_final - 1) gt 0.01
 let last_out = vecmax(time * outside)
 let wake_us = vecmax((time - 5.005e-6) * outside) * 1e6
 let iout_error_pct = 100 * (iout_end / (im_end * cscode / 16384) - 1)
@@ -50,6 +59,7 @@ let settle_after_boost_us = (last_out - boost_end) * 1e6
 let vsn_step_mv = vecmax(vsn_after) * 1e3
 let x_end_boost_mv = (x_boost_end - x_end) * 1e3
 let iout_peak_na = iout_peak * 1e9
+let drift_pct = 100 * (iout_end / $iout_final - 1)
 let im_ua = im_end * 1e6
 
 echo "wake_us = $&wake_us"
@@ -64,5 +74,6 @@ echo "x_end_boost_mv = $&x_end_boost_mv"
 echo "vsn_step_mv = $&vsn_step_mv"
 echo "iout_peak_na = $&iout_peak_na"
 echo "vsn_peak_v = $&vsn_peak"
+echo "drift_pct = $&drift_pct"
 .endc
 .end
