@@ -1,12 +1,14 @@
-"""Results table for the README from the values that a signoff run leaves in spec/values.csv."""
+"""Results table for the README, read from the run logs that a signoff run leaves in spec/."""
 
 import argparse
-import csv
+import itertools
+import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
 
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S*)\s*$")
 
 
 class ResultsError(Exception):
@@ -15,33 +17,38 @@ class ResultsError(Exception):
 
 def read_limits(path):
     with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    rows = {}
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
+        rows = tomllib.load(handle).get("spec", [])
     if not rows:
         raise ResultsError(f"{path}: no [[spec]] rows")
-    return rows
+    return {row["name"]: row for row in rows}
 
 
-def read_values(path):
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != COLUMNS:
-            raise ResultsError(f"{path}: header {header} is not {COLUMNS}")
-        values = []
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise ResultsError(f"{path}:{number}: {len(fields)} fields")
-            row, where, value, unit, netlist = fields
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise ResultsError(f"{path}:{number}: value '{value}' is not a number") from None
-            values.append({"row": row, "where": where, "value": number_value,
-                           "unit": unit, "netlist": netlist})
-    return values
+def read_log(path):
+    """Figures printed as 'name = number'; a printed figure that is no number is an error."""
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        if not text:
+            continue
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            raise ResultsError(f"{path}: {name} = '{text}' is not a number") from None
+    return figures
+
+
+def run_folders(spec, corner):
+    """Run folder names of a row at one corner, as signoff names them."""
+    points = spec.get("at", {})
+    keys = sorted(points)
+    lists = [points[key] if isinstance(points[key], list) else [points[key]] for key in keys]
+    folders = []
+    for values in itertools.product(*lists):
+        folders.append(corner + "".join(f"_{key}_{value}" for key, value in zip(keys, values)))
+    return folders
 
 
 def margin(value, spec):
@@ -56,48 +63,86 @@ def margin(value, spec):
     return min(margins)
 
 
-def worst(values, spec):
-    return min(values, key=lambda entry: margin(entry["value"], spec))
+def worst(points, spec):
+    return min(points, key=lambda point: margin(point[1], spec))
+
+
+def row_points(spec_dir, spec, corner):
+    """(where, value) for each point of the row at the corner, and the points with no value."""
+    bench, name = spec["figure"].split(".")
+    points, missing = [], []
+    for folder in run_folders(spec, corner):
+        samples = spec.get("samples")
+        logs = ([spec_dir / bench / f"{folder}_sample_{index}" / "run.log"
+                 for index in range(1, samples + 1)] if samples else
+                [spec_dir / bench / folder / "run.log"])
+        values = []
+        for log in logs:
+            figures = read_log(log) if log.exists() else {}
+            if name not in figures:
+                missing.append(log.parent.name)
+                continue
+            values.append(figures[name])
+        if missing:
+            continue
+        if samples:
+            statistic = spec.get("statistic")
+            if statistic != "sigma/mean":
+                raise ResultsError(f"row {spec['name']}: statistic {statistic} is not handled")
+            values = [statistics.stdev(values) / statistics.fmean(values)]
+        points.append((folder, values[0]))
+    return points, missing
 
 
 def limit_text(spec):
     unit = spec.get("unit", "")
     if "min" in spec and "max" in spec:
-        return f"{spec['min']:g} to {spec['max']:g} {unit}".strip()
-    if "min" in spec:
-        return f"at least {spec['min']:g} {unit}".strip()
-    return f"at most {spec['max']:g} {unit}".strip()
+        text = f"{spec['min']:g} to {spec['max']:g}"
+    elif "min" in spec:
+        text = f"at least {spec['min']:g}"
+    else:
+        text = f"at most {spec['max']:g}"
+    return f"{text} {unit}".strip()
 
 
-def table(limits, values, corner):
-    lines = ["| Row | Limit | Figure | Where | Netlist | Status |",
-             "|---|---|---|---|---|---|"]
+def table(spec_dir, limits, corner):
+    lines = ["| Row | Limit | Figure | Where | Status |", "|---|---|---|---|---|"]
     for name, spec in limits.items():
-        found = [entry for entry in values
-                 if entry["row"] == name and entry["where"].split()[0] == corner]
-        if not found:
-            lines.append(f"| {name} | {limit_text(spec)} | not run at {corner} | | | open |")
+        if corner not in spec.get("corners", [corner]):
             continue
-        entry = worst(found, spec)
-        status = "met" if margin(entry["value"], spec) >= 0 else "missed"
-        if spec.get("stretch"):
-            status += " (stretch)"
-        figure = f"{entry['value']:.4g} {entry['unit']}".strip()
-        lines.append(f"| {name} | {limit_text(spec)} | {figure} | {entry['where']} "
-                     f"| {entry['netlist']} | {status} |")
+        points, missing = row_points(spec_dir, spec, corner)
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        if missing:
+            lines.append(f"| {name} | {limit_text(spec)} | no value | {', '.join(missing[:3])} "
+                         f"| not measured{stretch} |")
+            continue
+        where, value = worst(points, spec)
+        status = "met" if margin(value, spec) >= 0 else "missed"
+        figure = f"{value:.4g} {spec.get('unit', '')}".strip()
+        lines.append(f"| {name} | {limit_text(spec)} | {figure} | {where} | {status}{stretch} |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", type=Path)
-    parser.add_argument("--limits", type=Path, default=Path("signoff/henbias.limits.toml"))
+    parser.add_argument("spec_dir", type=Path, help="build/signoff/henbias/spec of a signoff run")
+    parser.add_argument("--limits", type=Path, action="append",
+                        help="limits files (default: the locked limits and the project's own rows)")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
+    paths = arguments.limits or [Path("signoff/henbias.limits.toml"), Path("signoff/henbias.toml")]
     try:
-        print(table(read_limits(arguments.limits), read_values(arguments.values),
-                    arguments.corner))
-    except (OSError, ResultsError, KeyError) as error:
+        if not arguments.spec_dir.is_dir():
+            raise ResultsError(f"{arguments.spec_dir} is not a folder")
+        limits = {}
+        for path in paths:
+            try:
+                limits.update(read_limits(path))
+            except ResultsError:
+                if path.name != "henbias.toml":
+                    raise
+        print(table(arguments.spec_dir, limits, arguments.corner))
+    except (OSError, ResultsError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

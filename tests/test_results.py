@@ -1,3 +1,4 @@
+import statistics
 import sys
 from pathlib import Path
 
@@ -7,41 +8,67 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import results  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+RUN = CASES / "spec_run"
 LIMITS = results.read_limits(CASES / "limits_small.toml")
 
 
-def entries(*pairs):
-    return [{"row": "r", "where": "tt", "value": value, "unit": "", "netlist": "schematic"}
-            for value in pairs]
+def rows(corner):
+    text = results.table(RUN, LIMITS, corner)
+    return {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
 
 
-def test_table_known_answer():
-    text = results.table(LIMITS, results.read_values(CASES / "values_tt.csv"), "tt")
-    lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
-    assert "| 52.5 deg | tt iload=1n | schematic | met |" in lines["reg_pm"]
-    assert "| 8.2 us | tt | schematic | met |" in lines["wake_time"]
-    assert "| -16.5 % | tt | schematic | missed |" in lines["function"]
-    assert "not run at tt" in lines["supply_pd"]
+def test_known_answers_at_tt():
+    table = rows("tt")
+    assert "| 8.2 us | tt | met |" in table["wake_time"]
+    assert "| -16.5 % | tt | missed |" in table["function"]
+    assert "| 52.5 deg | tt_iload_1n | met |" in table["reg_pm"]
+    assert "| 0.08165 | tt_code_64 | met |" in table["mismatch_cv"]
+    assert "| 3.1 nA | tt | met (stretch) |" in table["supply_pd"]
+
+
+def test_sigma_over_mean_of_the_samples():
+    points, missing = results.row_points(RUN, LIMITS["mismatch_cv"], "tt")
+    expected = statistics.stdev([0.9, 1.0, 1.1, 1.0]) / 1.0
+    assert not missing
+    assert points == [("tt_code_64", pytest.approx(expected))]
+    assert expected == pytest.approx(0.08165, rel=1e-3)
 
 
 def test_other_corner_is_kept_apart():
-    text = results.table(LIMITS, results.read_values(CASES / "values_tt.csv"), "ss_cold")
-    assert "| 40 deg | ss_cold iload=1n | schematic | missed |" in text
+    table = rows("ss_cold")
+    assert "| 40 deg | ss_cold_iload_1n | missed |" in table["reg_pm"]
+    assert "| 12.5 us | ss_cold | missed |" in table["wake_time"]
+
+
+def test_row_limited_to_other_corners_is_left_out_at_tt():
+    assert "supply_active" not in rows("tt")
+    assert "no value" in rows("ss_cold")["supply_active"]
+
+
+def test_missing_run_is_not_measured():
+    assert "| no value | tt_temp_27 | not measured |" in rows("tt")["ssen_code1"]
+
+
+def test_empty_figure_is_not_a_value():
+    assert "cap_x_pf" not in results.read_log(RUN / "ssen" / "tt_temp_0" / "run.log")
 
 
 @pytest.mark.parametrize("order", [(52.5, 71.0), (71.0, 52.5)])
 def test_worst_of_a_lower_bound_in_both_orders(order):
-    assert results.worst(entries(*order), LIMITS["reg_pm"])["value"] == 52.5
+    points = [("a", order[0]), ("b", order[1])]
+    assert results.worst(points, LIMITS["reg_pm"])[1] == 52.5
 
 
 @pytest.mark.parametrize("order", [(8.2, 9.9), (9.9, 8.2)])
 def test_worst_of_an_upper_bound_in_both_orders(order):
-    assert results.worst(entries(*order), LIMITS["wake_time"])["value"] == 9.9
+    points = [("a", order[0]), ("b", order[1])]
+    assert results.worst(points, LIMITS["wake_time"])[1] == 9.9
 
 
 @pytest.mark.parametrize("order", [(-14.0, 12.0), (12.0, -14.0)])
 def test_worst_of_a_window_in_both_orders(order):
-    assert results.worst(entries(*order), LIMITS["function"])["value"] == -14.0
+    points = [("a", order[0]), ("b", order[1])]
+    assert results.worst(points, LIMITS["function"])[1] == -14.0
 
 
 def test_margin_sign():
@@ -50,29 +77,29 @@ def test_margin_sign():
     assert results.margin(12, LIMITS["wake_time"]) == pytest.approx(-2)
 
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(OSError):
-        results.read_values(tmp_path / "absent.csv")
-    assert results.main([str(tmp_path / "absent.csv"), "--limits",
+def test_folder_names_follow_the_points():
+    assert results.run_folders(LIMITS["reg_pm"], "tt") == ["tt_iload_1n", "tt_iload_10u"]
+    assert results.run_folders(LIMITS["ssen_code1"], "ff_hot") == ["ff_hot_temp_0",
+                                                                   "ff_hot_temp_27"]
+    assert results.run_folders(LIMITS["wake_time"], "tt") == ["tt"]
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("pm_deg = fifty\n")
+    with pytest.raises(results.ResultsError):
+        results.read_log(log)
+
+
+def test_missing_folder_fails(tmp_path):
+    assert results.main([str(tmp_path / "absent"), "--limits",
                          str(CASES / "limits_small.toml")]) == 1
 
 
-def test_garbled_value_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nreg_pm,tt,fifty,deg,schematic\n")
-    with pytest.raises(results.ResultsError):
-        results.read_values(path)
+def test_missing_limits_fail(tmp_path):
+    assert results.main([str(RUN), "--limits", str(tmp_path / "absent.toml")]) == 1
 
 
-def test_short_line_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nreg_pm,tt,50\n")
-    with pytest.raises(results.ResultsError):
-        results.read_values(path)
-
-
-def test_wrong_header_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("name,value\nreg_pm,50\n")
-    with pytest.raises(results.ResultsError):
-        results.read_values(path)
+def test_whole_table_prints(capsys):
+    assert results.main([str(RUN), "--limits", str(CASES / "limits_small.toml")]) == 0
+    assert "| wake_time | at most 10 us | 8.2 us | tt | met |" in capsys.readouterr().out
