@@ -1,8 +1,7 @@
 """Types out cells/hb_master.spice; edit this script, not its output."""
 
-from pathlib import Path
+from netlist import mos, number as fmt, write
 
-from netlist import mos, number as fmt
 L = []
 a = L.append
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
@@ -100,11 +99,4 @@ a('* wire loads')
 for n in ('vgn', 'vgp', 'tcap'):
     a('cw_%s %s VSS 5f' % (n, n))
 a('.ends hb_master')
-seen = False  # dedupe the leakage note
-for i, l in enumerate(L):
-    if 'keeps leakage' in l:
-        if seen:
-            L[i] = l.split(' $ ')[0]
-        seen = True
-L.insert(0, '* typed out by cells/hb_master.py')
-(Path(__file__).parent / 'hb_master.spice').write_text('\n'.join(L) + '\n')
+write(__file__, L)

@@ -1,6 +1,6 @@
 """Types out cells/hb_reg.spice; edit this script, not its output."""
 
-from pathlib import Path
+from netlist import write
 
 P = "sky130_fd_pr__pfet_01v8"
 N = "sky130_fd_pr__nfet_01v8"
@@ -162,5 +162,4 @@ L += ["* wire loads",
       "cw_shunt_gate shunt_gate VSS 5f",
       "cw_copy copy VSS 2f",
       ".ends hb_reg"]
-L.insert(0, "* typed out by cells/hb_reg.py")
-(Path(__file__).parent / "hb_reg.spice").write_text("\n".join(L) + "\n")
+write(__file__, L)

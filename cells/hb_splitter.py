@@ -1,8 +1,7 @@
 """Types out cells/hb_splitter.spice; edit this script, not its output."""
 
-from pathlib import Path
+from netlist import mos, number as fmt, write
 
-from netlist import mos, number as fmt
 L = []
 a = L.append
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
@@ -77,11 +76,4 @@ a('* wire loads')
 for n in ('out', 'dump', 'vg', 'IM_SPL'):
     a('cw_%s %s VSS 10f' % (n.lower(), n))
 a('.ends hb_splitter')
-seen = False  # dedupe the leakage note
-for i, l in enumerate(L):
-    if 'keeps leakage' in l:
-        if seen:
-            L[i] = l.split(' $ ')[0]
-        seen = True
-L.insert(0, '* typed out by cells/hb_splitter.py')
-(Path(__file__).parent / 'hb_splitter.spice').write_text('\n'.join(L) + '\n')
+write(__file__, L)

@@ -1,5 +1,7 @@
 """MOS instance lines with the junction geometry typed out, for the cell scripts."""
 
+from pathlib import Path
+
 
 def number(value):
     return ("%.4f" % value).rstrip("0").rstrip(".")
@@ -14,3 +16,17 @@ def mos(name, drain, gate, source, body, device, length, width, m=1, note=None):
     if note:
         line += " $ " + note
     return line
+
+
+def write(script, lines):
+    """Writes lines to the .spice file beside script, after the line that names the script;
+    a leakage note on a repeated device line is kept only the first time."""
+    script = Path(script)
+    seen = False
+    for index, line in enumerate(lines):
+        if "keeps leakage" in line:
+            if seen:
+                lines[index] = line.split(" $ ")[0]
+            seen = True
+    text = "\n".join([f"* typed out by cells/{script.name}"] + lines) + "\n"
+    script.with_suffix(".spice").write_text(text)

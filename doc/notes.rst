@@ -38,3 +38,114 @@ by a factor of exp(1.15) per volt of drain voltage between 0.8 and 1.0 V, about 
 Node capacitances of the whole generator at tt, code 1024, from the accuracy bench
 (schematic, AC current probe at 100 MHz): VBIAS 6.6 pF (2 pF of wiring load and two gates),
 VSN 9.0 pF, x 3.2 pF, d 3.1 pF.
+
+Bench times at tt
+-----------------
+
+CPU time of each bench at tt on the schematic, from
+`signoff sim signoff/henbias.toml BENCH --corner tt -j 1` under /usr/bin/time on this
+machine, four benches at a time. It counts ngspice and the signoff command's own reading of
+the logs; the accuracy bench includes its 30 mismatch samples at code 64.
+
+===========  ====  ========  ===========
+Bench        Runs  CPU time  Per run
+===========  ====  ========  ===========
+wake         2     28 s      14 s
+startup      2     32 s      16 s
+reg_ac       5     29 s      5.7 s
+reg_load     1     6.6 s     6.6 s
+reg_step     1     9.6 s     9.6 s
+buf_ac       3     77 s      26 s
+accuracy     43    412 s     9.6 s
+ssen         3     15 s      5.1 s
+reg_release  1     8.7 s     8.7 s
+===========  ====  ========  ===========
+
+All nine at tt took 2 min 47 s of wall time and 10.8 min of CPU time with `-j 4`. At
+ss_cold, in the first whole signoff run, each run failed to converge after about four
+minutes.
+
+Design failures
+---------------
+
+Each entry says what a run showed, its cause, and its fix, or that it is still open and on
+the pending list. All runs are of the schematic.
+
+Off current read at the default gmin
+  The first device runs gave 0.9 pA a finger whatever the shape. Cause: ngspice's default
+  gmin of 1 pS across every junction, multiplied by m. Fixed: every run uses gmin = 1e-15,
+  and hb_outn was resized from the new figures (table above).
+
+Wake judged against a creeping end value
+  The first wake bench took the settled output as its value at 25 us, and the output was
+  still creeping there, so the settling time moved with the length of the run. Fixed in the
+  bench: the settling band is taken around the woken operating point, and the bench prints
+  drift_pct, the creep over the last microseconds, next to it.
+
+Unshifted mode never woke
+  With SSEN at 0, VSN is tied to VSS and never comes within the ready threshold of vnref,
+  so READY never rose, boost never ran and the output carried only its off current. Fixed
+  in hb_reg: with SSEN at 0, READY is set as soon as PD falls (29 ns after PD at tt).
+
+Live VSN-ready
+  A live comparison of VSN with vnref would drop READY when a large VSN load is removed
+  and VSN dips. Fixed in hb_reg: READY is latched and cleared only by PD. The bench
+  reg_release removes a 10 uA load at code 16 and the own row ready_held checks the latch.
+
+Replica leakage under PD
+  The first buffer preset x and d to VDREF under PD, so the replica carried its off
+  current from VDREF to VSS through every sleep, outside the VDD current. Fixed in hb_buf:
+  the presets close only after PD falls and before READY, and idd_pd_na adds the current
+  into VDREF to the current from VDD.
+
+Slow settling after boost (open, wake_time)
+  The output settles 17 us after boost ends at tt, against 10 us for the whole wake. Cause:
+  in boost d is pushed above VDREF, and it returns through the lead and coupling
+  capacitors at the code current only. Listed.
+
+Start-up on a supply ramp (open, startup_ramp)
+  Thirty microseconds after a 10 us supply ramp with PD low the output is 92% low at tt.
+  Listed.
+
+x below its window with SSEN at 0 (open, function_ssen_off, startup_ssen_off)
+  With SSEN at 0, x ends boost at 0.645 V, below its window, and the output is 43% high at
+  25 us (73% low after a supply ramp). Listed.
+
+No operating point at ss_cold (open, every row at ss_cold)
+  No bench converges at ss_cold. x, d and the follower gate float under PD, and the
+  reference with the regulator needed a transient operating point in block runs. Listed.
+
+Buffer false states (open, accuracy, buf_pm, mismatch_cv, ssen_code1)
+  At ff_hot the accuracy bench finds x at VDD and the output far below its code current at
+  every code from 16 to 4096 (−72% at code 16, −99.5% from code 1023 to 2048, −89% at
+  4096); codes 8191 and 8192 are right (−3.5% and −2.2%). At tt, 0 C, code 1 (ssen bench),
+  VBIAS settles 242 mV above VSN and the output is 274 times its code current. Both are
+  stable states of the buffer loop other than the wanted one; what holds them has not been
+  traced yet. Listed.
+
+Splitter at ss_cold (open, accuracy)
+  Block runs of the splitter at ss_cold gave 0.06 V of overdrive on the code switches
+  against the 0.3 V planned, code 16 at +9.2%, the master's split copy 2.5% low, and a
+  timer current of 0.375 uA against the 0.13 uA planned. Listed under accuracy.
+
+Regulator Miller capacitor (open, reg_pm and wake_time)
+  With 2 pF of Miller capacitance the regulator's unity-gain frequency is 0.25 MHz, and a
+  change of SSEN from 0 to 1 overshoots VSN to 0.54 V. Listed.
+
+Window of x at the corners
+  The plan's main risk (R12) asks for accuracy at code 16 at ff_hot and at code 8192 at
+  ss_cold, with x − VDREF, VDD − x and VDD − vg. Run of the whole generator,
+  `signoff sim signoff/henbias.toml accuracy --corner ff_hot`, on the cells of commit
+  1e42b8b:
+
+  ========  =====  =======  =========  =======  ========  =======
+  Corner    Code   Error    x − VDREF  VDD − x  VDD − vg  VBIAS
+  ========  =====  =======  =========  =======  ========  =======
+  ff_hot    16     −72.1%   1.052 V    0.028 V  0.877 V   0.069 V
+  ff_hot    8192   −2.2%    0.573 V    0.506 V  0.594 V   0.603 V
+  ========  =====  =======  =========  =======  ========  =======
+
+  At code 16 x is pinned at VDD, the false state above, so the window is not the cause
+  there. At ss_cold the whole generator did not converge, so there are no figures from it.
+  A block bench of the first-round buffer alone at ss_cold, code 8192 (outside CI, not kept)
+  gave x − VDREF 0.543 V, VDD − x 0.176 V and VDD − vg 0.199 V.

@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed before design work by three reviewers who had no part in it, each
+hunting one kind of failure (ordinary operation; limits, errors and mode changes; budgets),
+and the buffer as changed by their fixes was read once more (R1 to R16). A second reading of
+the plan and the specification gave three more cases (S1 to S3). Nothing was simulated in
+either review. The first circuits added one finding of their own (P1). The table gives each
+failing case, its severity, the fix, the test or run that covers it, and its result at tt
+on the schematic from the signoff run named in the README, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 25 14 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at tt
+   * - R1
+     - The replica drain followed VBIAS plus the follower's level shift while the output
+       drain stays at 0.9 V, and the current moves about 12% per 100 mV.
+     - blocks accuracy
+     - An lvt cascode holds the replica drain d at VDREF, biased by a matched diode on a
+       second copy of ib.
+     - accuracy, d − VDREF
+     - d − VDREF 0.16 to 0.19 mV over the 13 codes; ±6.3 mV over 30 mismatch samples at code
+       64.
+   * - R2
+     - The output device was never sized, and its off current per micron depends strongly
+       on finger shape.
+     - blocks wake_time
+     - Single fingers with m and mult, sized from the device runs in the design notes.
+       Those runs found that the plan's per-micron figures were ngspice's gmin, so the
+       device is 620 fingers of 5 um and every bench runs at gmin = 1e-15.
+     - ssen prints the off current; accuracy prints the node capacitances
+     - Off current 1.20 nA at 27 C (ssen); VBIAS 6.6 pF, d 3.0 to 3.6 pF (accuracy).
+   * - R3
+     - VSN also carries the sources of hb_outn and the replica; with 1 pF of Miller
+       capacitance the margin at 1 nA fell to 28 to 44 deg.
+     - blocks reg_pm
+     - Both devices counted on VSN; Miller capacitor and holdup sized with them in place.
+     - reg_ac at five loads, reg_step
+     - reg_pm 68.4 deg at 1 nA to 83.7 deg at 10 uA; reg_step 1.54 us. Met at tt; ss_cold
+       does not converge.
+   * - R4
+     - Opening the buffer loop at VBFB unloads VBIAS.
+     - risks buf_pm
+     - Double injection at the VBIAS and VBFB join, with 2 pF and hb_outn in place.
+     - buf_ac, with the overshoot of a 1 mV closed-loop step
+     - buf_pm 57.1, 72.0 and 81.7 deg at codes 16, 1024 and 16383; step overshoot 1.9%,
+       0.76% and 0.07%.
+   * - R5
+     - Settling after boost took 9 to 15 us at code 1024 with the replica drain on x.
+     - blocks wake_time
+     - Cascode takes the drain off x; MIM units on x switched by CODE10 to CODE13.
+     - buf_ac at codes 16, 1024, 16383; wake
+     - Unity-gain frequency 0.97, 55.7 and 252 kHz at codes 16, 1024 and 16383; x 2.6 to 6.2
+       pF. wake_time 20.0 us, missed: 17.0 us of settling after boost. Listed.
+   * - R6
+     - A fixed boost ended with x 0.3 to 0.5 V short, and the timer missed the supply
+       ramp.
+     - blocks wake_time
+     - Timer discharged under PD, starts at 0 V on a ramp, charged by Im/8 only once READY
+       is set; x and d preset.
+     - wake and startup; wake prints x at the end of boost
+     - Boost 2.0 us; x at its end 14 mV below its woken value. startup_ramp −92%, missed.
+       Listed.
+   * - R7
+     - Pfet code switches from lines one pfet diode below VDD had no overdrive at ss_cold.
+     - blocks accuracy
+     - lvt nfet switches with lvt pfet OUT and DUMP lines.
+     - block runs of the splitter at ss_cold
+     - Not met: block runs of the splitter at ss_cold gave 0.06 V of overdrive. The whole
+       generator does not converge at ss_cold. Listed under accuracy.
+   * - R8
+     - Little headroom across the OUT mirror at ss_cold, code 8192.
+     - risks accuracy
+     - Follower and level shift chosen for the window of x.
+     - accuracy prints VDD − x and x − VDREF
+     - VDD − x 0.37 V at code 8192 to 0.62 V at code 16; x − VDREF 0.28 to 0.53 V. Not run
+       at ss_cold: no convergence.
+   * - R9
+     - Load regulation is set by the OTA's own gain, not the loop's.
+     - risks reg_load
+     - OTA gain of at least 30 dB at every corner.
+     - reg_load; OTA gain from a block AC run
+     - reg_load 0.82 mV; loop gain 78 dB at low frequency (reg_ac). The OTA alone has not
+       been run as a block.
+   * - R10
+     - VSN overshot vnref by 0.2 V on wake at ss_cold.
+     - risks wake_time
+     - Raised OTA tail and a shunt gate preset from a diode copy carrying the holdup.
+     - wake prints the peak of VSN
+     - VSN peak 0.331 V against 0.321 V settled. Not run at ss_cold: no convergence.
+   * - R11
+     - Drain junction leakage at 70 C is five times the code 1 current.
+     - stretch ssen_code1_hot
+     - Smallest drain area the fingers allow; printed as unmet if it still misses.
+     - ssen at 70 C
+     - Code 1 at 70 C is 5.1 times its code current (stretch row ssen_code1_hot, missed);
+       off current 15.5 nA there.
+   * - R12
+     - A follower driven straight from x cannot keep x inside its window at every corner.
+     - blocks accuracy
+     - Level shift referred to VDREF: a slow servo that holds x at vg, with unit-gain
+       coupling from x to the follower gate.
+     - accuracy at code 16 at ff_hot and code 8192 at ss_cold
+     - All 13 codes within −3.8% to +1.4% at tt. At ff_hot, codes 16 to 4096 fall into a
+       false state with x at VDD (code 16 −72%). ss_cold does not converge. Figures in the
+       design notes. Listed.
+   * - R13
+     - The cascode gate would sit above VDD at ss_cold with body effect.
+     - blocks accuracy
+     - lvt cascode pair in deep n-well, bodies on their sources.
+     - accuracy prints VDD − vg
+     - VDD − vg 0.39 V at code 8192 to 0.64 V at code 16; 0.59 V at ff_hot, code 8192. Not
+       run at ss_cold: no convergence.
+   * - R14
+     - The output and replica currents fall together at the end of boost, a load step on
+       VSN.
+     - risks wake_time
+     - OTA tail raised for about 1 us past boost; boost tapered off.
+     - wake prints the VSN excursion after boost
+     - VSN excursion after boost 10.3 mV.
+   * - R15
+     - A preset of x over a grounded VSN turned the output device hard on.
+     - risks wake_time
+     - VBIAS clamped until VSN is within about 50 mV of vnref; the boost timer starts
+       there.
+     - wake prints the peak output current and the peak of VSN
+     - Peak output current 4.42 uA during boost; VSN peak 0.331 V.
+   * - R16
+     - The boost current is Im, not Im/2.
+     - minor
+     - Plan corrected; the VSN step and VDREF sink sized for Im.
+     - wake prints the peak output current
+     - Peak output current 4.42 uA (see R15).
+   * - S1
+     - With SSEN at 0 the VSN-ready condition never comes, so the output stays off.
+     - blocks the unshifted mode
+     - READY is set as soon as PD falls when SSEN is 0.
+     - own rows function_ssen_off and startup_ssen_off
+     - READY 29 ns after PD falls with SSEN at 0, but the output is +43% after wake and −73%
+       after a supply ramp: function_ssen_off and startup_ssen_off missed. Listed.
+   * - S2
+     - Removing a 10 uA load dips VSN past the ready threshold; a live comparison would
+       clamp the output.
+     - blocks operation
+     - READY is latched and cleared only by PD or at power-up.
+     - own row ready_held (reg_release at code 16)
+     - ready_held met: READY stays at VDD while VSN dips 64 mV; VBIAS moves 8 mV.
+   * - S3
+     - Under PD the replica leaked from VDREF to ground, outside the VDD current figure.
+     - risks supply_pd
+     - x and d are not connected to VDREF under PD; idd_pd_na includes the VDREF current.
+     - wake, idd_pd_na
+     - supply_pd 0.71 nA, the VDREF current included.
+   * - P1
+     - ngspice's default gmin of 1 pS per junction, times m, made up nearly all of the
+       output device's off current and the leakage into the OUT line.
+     - blocks ssen rows and sizing
+     - Every bench runs with gmin = 1e-15; device resized.
+     - signoff configuration; device runs in the design notes
+     - Every bench at gmin = 1e-15; hb_outn off current 1.20 nA at 27 C.
