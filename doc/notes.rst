@@ -121,7 +121,10 @@ Buffer false states (open, accuracy, buf_pm, mismatch_cv, ssen_code1)
   4096); codes 8191 and 8192 are right (−3.5% and −2.2%). At tt, 0 C, code 1 (ssen bench),
   VBIAS settles 242 mV above VSN and the output is 274 times its code current. Both are
   stable states of the buffer loop other than the wanted one; what holds them has not been
-  traced yet. Listed.
+  traced yet. At tt, 0 C the operating point of the ssen bench converged only by ngspice's
+  transient fallback, after gmin and source stepping failed (whole signoff run of commit
+  32f8c33), so that state may be where the fallback leaves the circuit rather than where it
+  settles from a wake. Listed.
 
 Splitter at ss_cold (open, accuracy)
   Block runs of the splitter at ss_cold gave 0.06 V of overdrive on the code switches
