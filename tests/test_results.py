@@ -1,5 +1,6 @@
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,17 +9,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import results  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-RUN = CASES / "spec_run"
 LIMITS = results.read_limits(CASES / "limits_small.toml")
 
 
-def rows(corner):
-    text = results.table(RUN, LIMITS, corner)
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """The spec/ tree of tests/cases/spec_run.toml, a run.log in each run folder."""
+    root = tmp_path_factory.mktemp("spec")
+    with open(CASES / "spec_run.toml", "rb") as handle:
+        logs = tomllib.load(handle)
+    for folder, text in logs.items():
+        (root / folder).mkdir(parents=True)
+        (root / folder / "run.log").write_text(text)
+    return root
+
+
+def rows(run, corner):
+    text = results.table(run, LIMITS, corner)
     return {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
 
 
-def test_known_answers_at_tt():
-    table = rows("tt")
+def test_known_answers_at_tt(run):
+    table = rows(run, "tt")
     assert "| 8.2 us | tt | met |" in table["wake_time"]
     assert "| -16.5 % | tt | missed |" in table["function"]
     assert "| 52.5 deg | tt_iload_1n | met |" in table["reg_pm"]
@@ -26,31 +38,31 @@ def test_known_answers_at_tt():
     assert "| 3.1 nA | tt | met (stretch) |" in table["supply_pd"]
 
 
-def test_sigma_over_mean_of_the_samples():
-    points, missing = results.row_points(RUN, LIMITS["mismatch_cv"], "tt")
+def test_sigma_over_mean_of_the_samples(run):
+    points, missing = results.row_points(run, LIMITS["mismatch_cv"], "tt")
     expected = statistics.stdev([0.9, 1.0, 1.1, 1.0]) / 1.0
     assert not missing
     assert points == [("tt_code_64", pytest.approx(expected))]
     assert expected == pytest.approx(0.08165, rel=1e-3)
 
 
-def test_other_corner_is_kept_apart():
-    table = rows("ss_cold")
+def test_other_corner_is_kept_apart(run):
+    table = rows(run, "ss_cold")
     assert "| 40 deg | ss_cold_iload_1n | missed |" in table["reg_pm"]
     assert "| 12.5 us | ss_cold | missed |" in table["wake_time"]
 
 
-def test_row_limited_to_other_corners_is_left_out_at_tt():
-    assert "supply_active" not in rows("tt")
-    assert "no value" in rows("ss_cold")["supply_active"]
+def test_row_limited_to_other_corners_is_left_out_at_tt(run):
+    assert "supply_active" not in rows(run, "tt")
+    assert "no value" in rows(run, "ss_cold")["supply_active"]
 
 
-def test_missing_run_is_not_measured():
-    assert "| no value | tt_temp_27 | not measured |" in rows("tt")["ssen_code1"]
+def test_missing_run_is_not_measured(run):
+    assert "| no value | tt_temp_27 | not measured |" in rows(run, "tt")["ssen_code1"]
 
 
-def test_empty_figure_is_not_a_value():
-    assert "cap_x_pf" not in results.read_log(RUN / "ssen" / "tt_temp_0" / "run.log")
+def test_empty_figure_is_not_a_value(run):
+    assert "cap_x_pf" not in results.read_log(run / "ssen" / "tt_temp_0" / "run.log")
 
 
 @pytest.mark.parametrize("order", [(52.5, 71.0), (71.0, 52.5)])
@@ -96,10 +108,10 @@ def test_missing_folder_fails(tmp_path):
                          str(CASES / "limits_small.toml")]) == 1
 
 
-def test_missing_limits_fail(tmp_path):
-    assert results.main([str(RUN), "--limits", str(tmp_path / "absent.toml")]) == 1
+def test_missing_limits_fail(run, tmp_path):
+    assert results.main([str(run), "--limits", str(tmp_path / "absent.toml")]) == 1
 
 
-def test_whole_table_prints(capsys):
-    assert results.main([str(RUN), "--limits", str(CASES / "limits_small.toml")]) == 0
+def test_whole_table_prints(run, capsys):
+    assert results.main([str(run), "--limits", str(CASES / "limits_small.toml")]) == 0
     assert "| wake_time | at most 10 us | 8.2 us | tt | met |" in capsys.readouterr().out
