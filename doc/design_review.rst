@@ -73,8 +73,8 @@ on the schematic from the signoff run named in the README, unless another run is
      - blocks accuracy
      - lvt nfet switches with lvt pfet OUT and DUMP lines.
      - block runs of the splitter at ss_cold
-     - Not met: block runs of the splitter at ss_cold gave 0.06 V of overdrive. The whole
-       generator does not converge at ss_cold. Listed under accuracy.
+     - Not met: a block run of the splitter at ss_cold, outside CI, gave 0.06 V of
+       overdrive. The whole generator does not converge at ss_cold. Listed under accuracy.
    * - R8
      - Little headroom across the OUT mirror at ss_cold, code 8192.
      - risks accuracy
@@ -116,8 +116,8 @@ on the schematic from the signoff run named in the README, unless another run is
      - blocks accuracy
      - lvt cascode pair in deep n-well, bodies on their sources.
      - accuracy prints VDD − vg
-     - VDD − vg 0.39 V at code 8192 to 0.64 V at code 16; 0.59 V at ff_hot, code 8192. Not
-       run at ss_cold: no convergence.
+     - VDD − vg 0.39 V at code 8192 to 0.64 V at code 16; 0.59 V at ff_hot, code 8192
+       (accuracy at ff_hot, named in the design notes). Not run at ss_cold: no convergence.
    * - R14
      - The output and replica currents fall together at the end of boost, a load step on
        VSN.

@@ -35,9 +35,9 @@ m = 620 and mult = 620, 3.1 mm in all. In weak inversion (gate at 0.2 V) the cur
 by a factor of exp(1.15) per volt of drain voltage between 0.8 and 1.0 V, about 12% per
 100 mV, which is why the replica drain is held at VDREF.
 
-Node capacitances of the whole generator at tt, code 1024, from the accuracy bench
-(schematic, AC current probe at 100 MHz): VBIAS 6.6 pF (2 pF of wiring load and two gates),
-VSN 9.0 pF, x 3.2 pF, d 3.1 pF.
+Node capacitances of the whole generator at tt, code 1024, from the accuracy bench in the
+tt run of all nine benches named in the README (schematic, AC current probe at 100 MHz):
+VBIAS 6.6 pF (2 pF of wiring load and two gates), VSN 9.0 pF, x 3.2 pF, d 3.1 pF.
 
 Bench times at tt
 -----------------
@@ -69,7 +69,9 @@ Design failures
 ---------------
 
 Each entry says what a run showed, its cause, and its fix, or that it is still open and on
-the pending list. All runs are of the schematic.
+the pending list. All runs are of the schematic. Figures at tt are from the run of all nine
+benches named in the README unless another run is named; block runs were made outside CI
+on the first cuts and their decks were not kept.
 
 Off current read at the default gmin
   The first device runs gave 0.9 pA a finger whatever the shape. Cause: ngspice's default
@@ -127,13 +129,14 @@ Buffer false states (open, accuracy, buf_pm, mismatch_cv, ssen_code1)
   settles from a wake. Listed.
 
 Splitter at ss_cold (open, accuracy)
-  Block runs of the splitter at ss_cold gave 0.06 V of overdrive on the code switches
+  A block run of the splitter at ss_cold gave 0.06 V of overdrive on the code switches
   against the 0.3 V planned, code 16 at +9.2%, the master's split copy 2.5% low, and a
   timer current of 0.375 uA against the 0.13 uA planned. Listed under accuracy.
 
 Regulator Miller capacitor (open, reg_pm and wake_time)
-  With 2 pF of Miller capacitance the regulator's unity-gain frequency is 0.25 MHz, and a
-  change of SSEN from 0 to 1 overshoots VSN to 0.54 V. Listed.
+  With 2 pF of Miller capacitance the regulator's unity-gain frequency is 0.24 MHz at tt
+  (reg_ac), and in a block run of the regulator a change of SSEN from 0 to 1 overshot VSN
+  to 0.54 V. Listed.
 
 Window of x at the corners
   The plan's main risk (R12) asks for accuracy at code 16 at ff_hot and at code 8192 at
@@ -152,3 +155,27 @@ Window of x at the corners
   there. At ss_cold the whole generator did not converge, so there are no figures from it.
   A block bench of the first-round buffer alone at ss_cold, code 8192 (outside CI, not kept)
   gave x − VDREF 0.543 V, VDD − x 0.176 V and VDD − vg 0.199 V.
+
+Attempts at missed limits
+-------------------------
+
+The specification allows a row to stand unmet at a release only after analysis and three
+recorded attempts. The attempts recorded so far, each on the schematic:
+
+==================  ========  ==============================================================
+Row                 Attempts  What was tried and what it gave
+==================  ========  ==============================================================
+wake_time           1         Second cut of hb_buf (servo level shift, coupling and lead
+                              capacitors, presets only after PD): 20.0 us at tt, wake bench,
+                              commit 201648d. The first cut's figure was not recorded.
+startup_ramp        0         −92% at tt; not worked on yet.
+ssen_code1          0         274 at tt, 0 C; not worked on yet.
+function_ssen_off   1         READY set at once with SSEN at 0 (hb_reg): the output now
+                              wakes, +43% at tt.
+startup_ssen_off    1         The same change: −73% at tt after a supply ramp.
+every row at        0         No bench converges there; not worked on yet.
+ss_cold
+accuracy, buf_pm,   0         Buffer false state at ff_hot; not worked on yet.
+mismatch_cv at
+ff_hot
+==================  ========  ==============================================================

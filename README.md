@@ -54,7 +54,8 @@ Digital inputs are CMOS levels from VDD.
 Every figure below is from the schematic (no drawn or extracted layout yet) at the typical
 corner tt, 1.8 V, 27 C, from one run of all nine benches, `signoff sim signoff/henbias.toml
 wake startup reg_ac reg_load reg_step buf_ac accuracy ssen reg_release --corner tt`, on the
-cells and benches of commit 1e42b8b, which this commit leaves unchanged. The table was typed
+netlists and benches of commit 1e42b8b; the netlists and benches are unchanged since (the
+cell scripts were tidied, and type out the same netlists byte for byte). The table was typed
 out from that run's logs by `python3 doc/results.py`. Where a row is taken at several
 points, the figure is the one nearest its limit, and the column Where names its point;
 mismatch_cv is the spread of 30 Monte Carlo samples. The last rows are the project's own,
