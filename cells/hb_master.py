@@ -1,13 +1,10 @@
 """Types out cells/hb_master.spice; edit this script, not its output."""
 
-from netlist import mos, number as fmt, write
+from netlist import inverter, mos, number as fmt, write
 
 L = []
 a = L.append
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
-def inv(name, i, o, note='l=0.5 keeps leakage near 1 na at ff_hot under pd'):
-    a(mos(name+'n', o, i, 'VSS', 'VSS', N, 0.5, 0.42, note=note))
-    a(mos(name+'p', o, i, 'VDD', 'VDD', P, 0.5, 0.84))
 def nor2(name, i1, i2, o):
     a(mos(name+'n1', o, i1, 'VSS', 'VSS', N, 0.5, 0.42))
     a(mos(name+'n2', o, i2, 'VSS', 'VSS', N, 0.5, 0.42))
@@ -73,27 +70,27 @@ for c, vt in (('1', 'vth1'), ('2', 'vth2')):
     a(mos('k%sb' % c, 'k%so' % c, vt, 'k%st' % c, 'VDD', P, 2, 4))
     a(mos('k%sla' % c, 'k%sa' % c, 'k%sa' % c, 'VSS', 'VSS', N, 2, 1))
     a(mos('k%slb' % c, 'k%so' % c, 'k%sa' % c, 'VSS', 'VSS', N, 2, 1))
-    inv('k%si1' % c, 'k%so' % c, 'k%sob' % c)
-    inv('k%si2' % c, 'k%sob' % c, 'set%s' % c)
+    L += inverter('k%si1' % c, 'k%so' % c, 'k%sob' % c)
+    L += inverter('k%si2' % c, 'k%sob' % c, 'set%s' % c)
     a('')
 a('* control logic')
-inv('ipd', 'PD', 'pdb')
-inv('irdy', 'READY', 'readyb')
-inv('is1', 's', 'sb')
-inv('is2', 'sb', 'rst')
+L += inverter('ipd', 'PD', 'pdb')
+L += inverter('irdy', 'READY', 'readyb')
+L += inverter('is1', 's', 'sb')
+L += inverter('is2', 'sb', 'rst')
 nor2('lb1', 'rst', 'bdq', 'bd')
 nor2('lb2', 'set1', 'bd', 'bdq')
 nor2('lr1', 'rst', 'rdq', 'rd')
 nor2('lr2', 'set2', 'rd', 'rdq')
 nor2('gen', 'PD', 'rd', 'en')
-inv('ien', 'en', 'enb')
-inv('iraise', 'enb', 'RAISE')
+L += inverter('ien', 'en', 'enb')
+L += inverter('iraise', 'enb', 'RAISE')
 
 nor2('gchg', 'readyb', 'PD', 'chg')
-inv('ichg', 'chg', 'chgb')
+L += inverter('ichg', 'chg', 'chgb')
 nor3('gbst', 'readyb', 'bd', 'PD', 'bst')
-inv('ibst1', 'bst', 'bstb')
-inv('ibst2', 'bstb', 'BOOST')
+L += inverter('ibst1', 'bst', 'bstb')
+L += inverter('ibst2', 'bstb', 'BOOST')
 a('')
 a('* wire loads')
 for n in ('vgn', 'vgp', 'tcap'):

@@ -1,17 +1,15 @@
 """Types out cells/hb_reg.spice; edit this script, not its output."""
 
+import netlist
 from netlist import write
 
-P = "sky130_fd_pr__pfet_01v8"
-N = "sky130_fd_pr__nfet_01v8"
+P = "pfet_01v8"
+N = "nfet_01v8"
 CAP = "sky130_fd_pr__cap_mim_m3_1"
 cfg = dict(miller_units=2, rail_units=4)
 
-def mos(name, d, g, s, b, model, l, w, note, m=1):
-    a = round(w * 0.29, 4)
-    p = round(2 * (w + 0.29), 4)
-    mm = f" m={m} mult={m}" if m > 1 else ""
-    return f"{name} {d} {g} {s} {b} {model} l={l:g} w={w:g} nf=1{mm} ad={a:g} as={a:g} pd={p:g} ps={p:g} $ {note}"
+def mos(name, d, g, s, b, device, l, w, note, m=1):
+    return netlist.mos(name[1:], d, g, s, b, device, l, w, m, note)
 
 LG = 0.5
 
@@ -30,6 +28,16 @@ def nor(name, out, a, b):
             mos(name + "_pb", out, b, name[1:] + "_mid", "VDD", P, LG, 1.68, "doubled for the series pair"),
             mos(name + "_na", out, a, "VSS", "VSS", N, LG, 0.42, "long against leakage"),
             mos(name + "_nb", out, b, "VSS", "VSS", N, LG, 0.42, "long against leakage")]
+
+def latch_output(q, qb):
+    """Output side of a latch whose other side qb is set by its own pull-downs: PD clears q,
+    and the capacitors pull q low and qb high as the supply rises."""
+    return [mos(f"x{q}_pa", f"{q}_mid", "PD", "VDD", "VDD", P, 2, 0.42, "weak pull-up"),
+            mos(f"x{q}_pb", q, qb, f"{q}_mid", "VDD", P, 2, 0.42, "weak pull-up"),
+            mos(f"x{q}_na", q, "PD", "VSS", "VSS", N, LG, 1, "strong pull-down"),
+            mos(f"x{q}_nb", q, qb, "VSS", "VSS", N, LG, 1, "strong pull-down"),
+            f"x{q}_hold {qb} VDD {CAP} w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp",
+            f"x{q}_clear {q} VSS {CAP} w=5 l=5 $ 50 ff"]
 
 L = [".subckt hb_reg VDD VSS PD SSEN RAISE VBP VBN VNREF VSN VSNS READY", ""]
 L += ["* control logic, long devices against leakage at ff, 70 c"]
@@ -127,13 +135,8 @@ L += [mos("xarmedb_pa", "armedb_mid", "arm_request", "VDD", "VDD", P, LG, 2, "st
       mos("xarmedb_pb", "armed_b", "armed", "armedb_mid", "VDD", P, LG, 2, "strong pull-up"),
       mos("xarmedb_na", "armedb_low", "arm_request", "VSS", "VSS", N, LG, 2, "sets the latch"),
       mos("xarmedb_enable", "armed_b", "enable", "armedb_low", "VSS", N, LG, 2, "sets the latch"),
-      mos("xarmedb_nb", "armed_b", "armed", "VSS", "VSS", N, 1, 0.42, "weak pull-down"),
-      mos("xarmed_pa", "armed_mid", "PD", "VDD", "VDD", P, 2, 0.42, "weak pull-up"),
-      mos("xarmed_pb", "armed", "armed_b", "armed_mid", "VDD", P, 2, 0.42, "weak pull-up"),
-      mos("xarmed_na", "armed", "PD", "VSS", "VSS", N, LG, 1, "strong pull-down"),
-      mos("xarmed_nb", "armed", "armed_b", "VSS", "VSS", N, LG, 1, "strong pull-down"),
-      f"xarmed_hold armed_b VDD {CAP} w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp",
-      f"xarmed_clear armed VSS {CAP} w=5 l=5 $ 50 ff"]
+      mos("xarmedb_nb", "armed_b", "armed", "VSS", "VSS", N, 1, 0.42, "weak pull-down")]
+L += latch_output("armed", "armed_b")
 L += [""]
 L += ["* go is high once armed and tripped"]
 L += nor("xgo", "go", "set_b", "armed_b")
@@ -145,13 +148,8 @@ L += [mos("xqb_pa", "qb_1", "go", "VDD", "VDD", P, LG, 3, "strong pull-up"),
       mos("xqb_na", "qb_low", "go", "VSS", "VSS", N, LG, 2, "sets the latch"),
       mos("xqb_enable", "q_b", "enable", "qb_low", "VSS", N, LG, 2, "sets the latch"),
       mos("xqb_nb", "q_b", "ssen_b", "VSS", "VSS", N, 1, 0.42, "weak pull-down"),
-      mos("xqb_nc", "q_b", "q", "VSS", "VSS", N, 1, 0.42, "weak pull-down"),
-      mos("xq_pa", "q_mid", "PD", "VDD", "VDD", P, 2, 0.42, "weak pull-up"),
-      mos("xq_pb", "q", "q_b", "q_mid", "VDD", P, 2, 0.42, "weak pull-up"),
-      mos("xq_na", "q", "PD", "VSS", "VSS", N, LG, 1, "strong pull-down"),
-      mos("xq_nb", "q", "q_b", "VSS", "VSS", N, LG, 1, "strong pull-down"),
-      f"xq_hold q_b VDD {CAP} w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp",
-      f"xq_clear q VSS {CAP} w=5 l=5 $ 50 ff"]
+      mos("xqb_nc", "q_b", "q", "VSS", "VSS", N, 1, 0.42, "weak pull-down")]
+L += latch_output("q", "q_b")
 L += [""]
 L += ["* output buffer"]
 L += inv("xready_inv", "ready_b", "q")

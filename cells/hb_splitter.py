@@ -1,6 +1,6 @@
 """Types out cells/hb_splitter.spice; edit this script, not its output."""
 
-from netlist import mos, number as fmt, write
+from netlist import inverter, mos, number as fmt, write
 
 L = []
 a = L.append
@@ -8,9 +8,6 @@ N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 UL, UW = 1, 4
 ML, MW = 8, 4          # out mirror unit
 SL, SW = 0.5, 1        # code switch
-def inv(name, i, o, note='l=0.5 keeps leakage near 1 na at ff_hot under pd'):
-    a(mos(name+'n', o, i, 'VSS', 'VSS', N, 0.5, 0.42, note=note))
-    a(mos(name+'p', o, i, 'VDD', 'VDD', P, 0.5, 0.84))
 codes = ' '.join('CODE%d' % k for k in range(14))
 a('.subckt hb_splitter VDD VSS PD BOOST %s IM_SPL IB IB2' % codes)
 a('')
@@ -33,7 +30,7 @@ for k in range(13, -1, -1):
     a(mos('swd%d' % k, 'dump', 'cb%d' % k, 'd%d' % k, 'VSS', NL, SL, SW))
 a(mos('swt', 'dump', 'VDD', 'dt', 'VSS', NL, SL, SW, note='always on, matches the leg drains'))
 for k in range(13, -1, -1):
-    inv('icb%d' % k, 'CODE%d' % k, 'cb%d' % k)
+    L += inverter('icb%d' % k, 'CODE%d' % k, 'cb%d' % k)
 a('')
 a('* out mirror')
 a(mos('pout', 'out', 'out', 'VDD', 'VDD', PL, ML, MW, note='32 um2 for 3% at code 64'))
@@ -52,8 +49,8 @@ a(mos('join', 'out', 'jn', 'dump', 'VSS', NL, 0.5, 2, note='carries up to im'))
 a(mos('jnp', 'jn', 'boostb', 'VDD', 'VDD', P, 0.5, 0.84))
 a(mos('jnn', 'jn', 'boostb', 'VSS', 'VSS', N, 15, 0.42, note='starved, sets the taper'))
 a('xcjn jn VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf')
-inv('ibst', 'BOOST', 'boostb')
-inv('ipd', 'PD', 'pdb')
+L += inverter('ibst', 'BOOST', 'boostb')
+L += inverter('ipd', 'PD', 'pdb')
 a('')
 a('* gate bias')
 a('* out and dump copies always sum to im/16, which sets vg on two stacked diodes')

@@ -18,6 +18,12 @@ def mos(name, drain, gate, source, body, device, length, width, m=1, note=None):
     return line
 
 
+def inverter(name, i, o, note="l=0.5 keeps leakage near 1 na at ff_hot under pd"):
+    """A CMOS inverter from i to o, long against leakage."""
+    return [mos(name + "n", o, i, "VSS", "VSS", "nfet_01v8", 0.5, 0.42, note=note),
+            mos(name + "p", o, i, "VDD", "VDD", "pfet_01v8", 0.5, 0.84)]
+
+
 def write(script, lines):
     """Writes lines to the .spice file beside script, after the line that names the script;
     a leakage note on a repeated device line is kept only the first time."""

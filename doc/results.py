@@ -136,11 +136,7 @@ def main(argv=None):
             raise ResultsError(f"{arguments.spec_dir} is not a folder")
         limits = {}
         for path in paths:
-            try:
-                limits.update(read_limits(path))
-            except ResultsError:
-                if path.name != "henbias.toml":
-                    raise
+            limits.update(read_limits(path))
         print(table(arguments.spec_dir, limits, arguments.corner))
     except (OSError, ResultsError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
