@@ -54,14 +54,15 @@ Digital inputs are CMOS levels from VDD.
 Every figure below is from the schematic (no drawn or extracted layout yet) at the typical
 corner tt, 1.8 V, 27 C, from one run of all nine benches, `signoff sim signoff/henbias.toml
 wake startup reg_ac reg_load reg_step buf_ac accuracy ssen reg_release --corner tt`, on the
-netlists and benches of commit 1e42b8b; the netlists and benches are unchanged since (the
-cell scripts were tidied, and type out the same netlists byte for byte). The table was typed
-out from that run's logs by `python3 doc/results.py`. Where a row is taken at several
-points, the figure is the one nearest its limit, and the column Where names its point;
-mismatch_cv is the spread of 30 Monte Carlo samples. The last rows are the project's own,
-from the second review of the plan. The other corners have not been judged in this table: at
-ss_cold no bench converges yet, and at ff_hot the buffer falls into a false state at code 16
-(see doc/notes.rst).
+netlists and benches of commit 1e42b8b; the benches are unchanged since, and so are the
+netlists but for m=1 and mult=1 now written on every device of hb_reg; wake, reg_ac and
+reg_release rerun at tt after that change gave the same figures. The table was typed out
+from that run's logs by `python3 doc/results.py`. Where a row is taken at several points,
+the figure is the one nearest its limit, and the column Where names its point; mismatch_cv
+is the spread of 30 Monte Carlo samples. The last rows are the project's own, from the
+second review of the plan. The other corners have not been judged in this table: at ss_cold
+no bench converges yet, and at ff_hot the buffer falls into a false state at codes 16 to
+4096 (see doc/notes.rst).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
