@@ -1,4 +1,4 @@
-.subckt hb_buf VDD VSS PD READY VBP VBN VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS
+.subckt hb_buf VDD VSS PD READY BOOST VBP VBN VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS
 
 * mode logic
 xinv_pd_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -20,7 +20,7 @@ def nor3(name, i1, i2, i3, o):
 
 RPAIR = 35   # each half of the widlar resistor, um
 RT = 124
-a('.subckt hb_master VDD VSS PD READY IM_SPL IM_P IM_N BOOST RAISE')
+a('.subckt hb_master VDD VSS PD READY IM_SPL IM_P IM_N BOOST RAISE SLEEP')
 a('')
 a('* widlar core')
 a(mos('mref', 'vgn', 'vgn', 'VSS', 'VSS', N, 2, 16, note='w/l 8 keeps the pair near weak inversion'))
@@ -75,6 +75,7 @@ for c, vt in (('1', 'vth1'), ('2', 'vth2')):
     a('')
 a('* control logic')
 L += inverter('ipd', 'PD', 'pdb')
+L += inverter('islp', 'pdb', 'SLEEP')
 L += inverter('irdy', 'READY', 'readyb')
 L += inverter('is1', 's', 'sb')
 L += inverter('is2', 'sb', 'rst')

@@ -1,5 +1,5 @@
 * typed out by cells/hb_master.py
-.subckt hb_master VDD VSS PD READY IM_SPL IM_P IM_N BOOST RAISE
+.subckt hb_master VDD VSS PD READY IM_SPL IM_P IM_N BOOST RAISE SLEEP
 
 * widlar core
 xmref vgn vgn VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=1 m=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ w/l 8 keeps the pair near weak inversion
@@ -76,6 +76,8 @@ xk2i2p set2 k2ob VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad
 * control logic
 xipdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xislpn SLEEP pdb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xislpp SLEEP pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xirdyn readyb READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xirdyp readyb READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xis1n sb s VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
