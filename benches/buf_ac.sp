@@ -1,17 +1,26 @@
-henbias buf_ac: buffer loop gain by double injection at the VBIAS and VBFB join, at code
-.param code=1024
-.param tstop={max(20e-6, 6e-3/code)}
+henbias buf_ac: buffer loop gain by double injection at the VBIAS and VBFB join, at code, or held in boost
+.param code=1024 boost=0
+.param tstop={max(20e-6, 6e-3/(code*(1+15*boost)))}
 .csparam cstop={tstop}
 .include benches/drive.inc
-.include benches/blocks.inc
+.include cells/henbias.spice
+
+* the generator wired block by block, with the VBIAS feedback join left open for the probe;
+* the splitter's and buffer's BOOST inputs come from the bench, so the loop can be held in boost
+xmaster vdd 0 pd ready im_spl im_p im_n boost_master raise sleep hb_master
+xsplit vdd 0 sleep boost code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
++ code11 code12 code13 im_spl x ib2 hb_splitter
+xcore vdd 0 sleep ssen raise boost ready im_p im_n vdref x ib2 code10 code11 code12 code13
++ vsn vsn vbfb vbias hb_core
+xout dout vbias vsn 0 hb_outn
+cvbias vbias 0 2p
+eboost boosts 0 vdd_src 0 {boost}
+rboost boosts boost 1k
 
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vpd pds 0 0
 rpd pds pd 1k
-
-* vsn sensed at its own node
-rsense vsn vsns 0.001
 
 * injection: a series voltage source from vbias (driver side) to vbfb (replica gate), and
 * a shunt current into vbias; the transient step of 1 mV checks the closed loop

@@ -10,6 +10,7 @@ vpd pds 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 rpd pds pd 1k
 
 .save v(vdd_src) i(vvdd) i(viout) i(viref) v(vsn) v(vbias) v(xdut.x) v(xdut.boost) v(xdut.ready)
+.save v(xdut.xcore.xbuf.d) v(vdref)
 .save @m.xdut.xmaster.xmref.msky130_fd_pr__nfet_01v8[id]
 
 * the wake latch is set in the operating point taken after the transient
@@ -52,6 +53,15 @@ let boost_end = vecmax(time * boost_on)
 let ready_on = v(xdut.ready) gt v(vdd_src)/2
 let t_ready = vecmin(time + 1 - ready_on) 
 meas tran x_boost_end find v(xdut.x) at=$&boost_end
+
+* the output against its final current once the boost taper is over, 0.5 us after BOOST falls
+let t_taper = boost_end + 0.5e-6
+meas tran iout_taper find iout at=$&t_taper
+let boost_error_pct = 100 * (iout_taper / $iout_final - 1)
+
+* d against VDREF from the release on
+let d_dev = abs(v(xdut.xcore.xbuf.d) - v(vdref)) * (time gt t_ready)
+let d_excursion_mv = vecmax(d_dev) * 1e3
 let vsn_after = abs(v(vsn) - vsn_end) * (time gt boost_end)
 let boost_us = (boost_end - t_ready) * 1e6
 let ready_us = (t_ready - 5.005e-6) * 1e6
@@ -75,5 +85,7 @@ echo "vsn_step_mv = $&vsn_step_mv"
 echo "iout_peak_na = $&iout_peak_na"
 echo "vsn_peak_v = $&vsn_peak"
 echo "drift_pct = $&drift_pct"
+echo "boost_error_pct = $&boost_error_pct"
+echo "d_excursion_mv = $&d_excursion_mv"
 .endc
 .end

@@ -1,0 +1,583 @@
+"""Draws hb_core from its schematic netlist with the kit's device generators in Magic.
+
+Every transistor finger is a generated device with its own guard ring, placed in one row
+in the order of the groups below; devices whose body is not VSS sit in deep n-well islands,
+one per body net. Each pin is strapped up on metal2 to its net's metal3 track in a channel
+above the row. The MIM units stand in arrays above the channel, and their plates drop on
+metal4 straps through the gaps between unit columns to the same tracks. Tracks are packed
+by the left-edge rule. Writes build/layout/hb_core.mag and hb_core.gds."""
+
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout"
+RC = Path("/opt/pdk") / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+UNIT = 200
+
+PORTS = ("VDD VSS PD SSEN RAISE BOOST READY IM_P IM_N VDREF IB IB2 CODE10 CODE11 CODE12 "
+         "CODE13 VSN VSNS VBFB VBIAS").split()
+
+STRAP = 0.6          # pitch of strap columns, um
+TRACK = 0.8          # pitch of metal3 tracks
+M4_PITCH = 0.8       # pitch of metal4 straps in a gap between MIM columns
+
+
+def u(value):
+    return int(round(value * UNIT))
+
+
+# netlist
+
+def read_cells(path, cells):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    name = None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".include":
+            read_cells(Path(path).parent / words[1], cells)
+        elif words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            cells[name]["lines"].append(words)
+    return cells
+
+
+def flatten(cells, cell, prefix="", nets=None):
+    nets = nets or {p: p for p in cells[cell]["ports"]}
+    devices = []
+    for words in cells[cell]["lines"]:
+        name = words[0]
+        if name[0].lower() == "c":
+            continue
+        params = dict(w.split("=") for w in words if "=" in w)
+        pins = [w for w in words[1:] if "=" not in w]
+        model = pins[-1]
+        local = [nets.get(p, prefix + p) for p in pins[:-1]]
+        if model in cells:
+            devices += flatten(cells, model, prefix + name + "_",
+                               dict(zip(cells[model]["ports"], local)))
+        else:
+            devices.append({"name": prefix + name, "model": model.replace("sky130_fd_pr__", ""),
+                            "nets": local, "w": float(params.get("w", 0)),
+                            "l": float(params.get("l", 0)), "m": int(params.get("m", 1))})
+    return devices
+
+
+# magic
+
+def magic(script, log):
+    tcl = OUT / (log + ".tcl")
+    tcl.write_text(script + "\nquit -noprompt\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(RC), str(tcl)],
+                         cwd=OUT, capture_output=True, text=True, timeout=1200)
+    (OUT / (log + ".log")).write_text(run.stdout + run.stderr)
+    if run.returncode:
+        sys.exit("magic failed, see %s" % (OUT / (log + ".log")))
+    return run.stdout
+
+
+def layers_of(path):
+    layers = defaultdict(list)
+    layer = None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("<< "):
+            layer = line[3:-3]
+        elif line.startswith("rect ") and layer:
+            layers[layer].append(tuple(int(v) for v in line.split()[1:5]))
+    return layers
+
+
+def extent(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def generate(keys):
+    """One generated cell for each model and size; returns their names and pin places."""
+    lines = ["load devices -silent"]
+    for index, (model, w, l) in enumerate(keys):
+        lines += ["box %dum 0 %dum 0" % (index * 60, index * 60),
+                  "magic::gencell sky130::sky130_fd_pr__%s k%d w %g l %g nf 1%s" % (model, index, w, l, "" if model.startswith("cap") else " botc 0")]
+    magic("\n".join(lines + ["save devices", "writeall force"]), "devices")
+    words = (OUT / "devices.mag").read_text().split()
+    names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
+    cells = {}
+    for index, key in enumerate(keys):
+        cell = names["k%d" % index]
+        layers = layers_of(OUT / (cell + ".mag"))
+        if key[0].startswith("cap"):
+            m4 = layers["metal4"]
+            x1, y1, x2, y2 = extent(layers["metal3"])
+            strip = [b for b in m4 if b[0] > x2 - 120]
+            cells[key] = {"cell": cell, "box": extent(layers["metal3"] + m4),
+                          "top": extent([b for b in m4 if b not in strip]), "bottom": extent(strip)}
+            continue
+        metal = layers["metal1"]
+        strips = [b for b in metal if b[2] <= 0 or b[0] >= 0]
+        pads = [b for b in metal if b[0] < 0 < b[2]]
+        ring = extent(layers["locali"])
+        cells[key] = {"cell": cell, "box": extent([b for v in layers.values() for b in v]),
+                      "s": extent([b for b in strips if b[2] <= 0]),
+                      "d": extent([b for b in strips if b[0] >= 0]),
+                      "g": extent(pads), "ring": ring}
+    return cells
+
+
+# drawing
+
+class Layout:
+    def __init__(self):
+        self.paint = defaultdict(list)
+        self.uses = []
+        self.labels = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.paint[layer].append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, kind, x, y):
+        cut, low, high, size, margin = {
+            "mcon": ("viali", "locali", "metal1", 34, 12),
+            "via1": ("via1", "metal1", "metal2", 52, 12),
+            "via2": ("via2", "metal2", "metal3", 56, 16),
+            "via3": ("via3", "metal3", "metal4", 64, 16)}[kind]
+        h = size // 2
+        self.rect(cut, x - h, y - h, x + h, y + h)
+        for layer in (low, high):
+            self.rect(layer, x - h - margin, y - h - margin, x + h + margin, y + h + margin)
+
+    def merge(self, other, dy):
+        for layer, boxes in other.paint.items():
+            self.paint[layer] += [(a, b + dy, c, d + dy) for a, b, c, d in boxes]
+        for use in other.uses:
+            cell, x, y, flip = use if len(use) == 4 else use + (1,)
+            self.uses.append((cell, x, y + dy, flip))
+        self.labels += other.labels
+
+    def write(self, path):
+        lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        for index, use in enumerate(self.uses):
+            cell, x, y, flip = use if len(use) == 4 else use + (1,)
+            lines += ["use %s u%d" % (cell, index), "transform 1 0 %d 0 %d %d" % (x, flip, y),
+                      "box 0 0 0 0"]
+        for layer in sorted(self.paint):
+            lines.append("<< %s >>" % layer)
+            lines += ["rect %d %d %d %d" % b for b in self.paint[layer]]
+        lines.append("<< labels >>")
+        for number, (layer, box, text) in enumerate(self.labels, 1):
+            lines += ["flabel %s s %d %d %d %d 0 FreeSans 200 0 0 0 %s" % ((layer,) + box + (text,)),
+                      "port %d nsew" % number]
+        Path(path).write_text("\n".join(lines + ["<< end >>"]) + "\n")
+
+
+# placement and wiring
+
+class Router:
+    """Strap columns on metal2 (devices, below the channel) or metal4 (MIM, above it), each
+    ending on its net's metal3 track."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.columns = []           # net, x, y of the strap's far end, layer
+
+    def strap(self, net, x, y, layer="metal2"):
+        self.columns.append((net, x, y, layer))
+
+    def tracks(self, bottom):
+        spans = defaultdict(list)
+        for net, x, _, _ in self.columns:
+            spans[net].append(x)
+        ends = []
+        self.track_of = {}
+        for net in sorted(spans, key=lambda n: min(spans[n])):
+            low, high = min(spans[net]), max(spans[net])
+            for index, end in enumerate(ends):
+                if end + u(1.0) < low:
+                    ends[index] = high
+                    break
+            else:
+                index = len(ends)
+                ends.append(high)
+            self.track_of[net] = index
+            y = bottom + u(0.6) + index * u(TRACK)
+            self.layout.rect("metal3", low - u(0.3), y - 48, high + u(0.3), y + 48)
+        self.top = bottom + u(0.6) + len(ends) * u(TRACK)
+        return self.top
+
+    def finish(self, bottom):
+        for net, x, y, layer in self.columns:
+            if layer == "spine":
+                continue
+            track = bottom + u(0.6) + self.track_of[net] * u(TRACK)
+            width = 20 if layer == "metal2" else 30
+            self.layout.rect(layer, x - width, min(y, track), x + width, max(y, track))
+            self.layout.via("via2" if layer == "metal2" else "via3", x, track)
+
+    def label(self, bottom, net):
+        track = bottom + u(0.6) + self.track_of[net] * u(TRACK)
+        x = min(x for n, x, _, layer in self.columns if n == net and layer != "spine")
+        self.layout.labels.append(("metal3", (x - u(0.3), track - 48, x - u(0.3) + 60, track + 48), net))
+
+
+def place_mos(layout, router, info, net_of, x, y0=0):
+    """One finger at x; returns its right edge."""
+    box = info["box"]
+    half = lambda b: (b[0] + b[2]) // 2
+    sx, dx = half(info["s"]), half(info["d"])
+    column_s = min(sx, -u(STRAP))
+    column_d = max(dx, u(STRAP))
+    ring = info["ring"]
+    column_b = min(ring[0], column_s) - u(STRAP)
+    left = min(box[0], column_b - u(0.3))
+    origin = x - left
+    layout.uses.append((info["cell"], origin, y0))
+
+    # source and drain
+    sy = y0 + (info["s"][1] + info["s"][3]) // 2
+    for pin, strip, column, edge in (("s", sx, column_s, info["s"][0] + 12),
+                                     ("d", dx, column_d, info["d"][2] - 12)):
+        if strip != column:
+            layout.rect("metal1", origin + edge, sy - 38, origin + column, sy + 38)
+        layout.via("via1", origin + column, sy)
+        router.strap(net_of[pin], origin + column, sy)
+
+    # gate, from above its pad
+    pad = info["g"]
+    y = y0 + pad[3] + u(0.45)
+    layout.rect("metal1", origin - 23, y0 + pad[1], origin + 23, y)
+    layout.via("via1", origin, y)
+    router.strap(net_of["g"], origin, y)
+
+    # body, from the ring's lower left corner
+    cx, cy = ring[0] + 48, y0 + ring[1] + 17
+    layout.via("mcon", origin + cx, cy)
+    layout.rect("metal1", origin + column_b, cy - 23, origin + cx, cy + 23)
+    layout.via("via1", origin + column_b, cy)
+    router.strap(net_of["b"], origin + column_b, cy)
+    return origin + max(box[2], column_d + u(0.3))
+
+
+def place_array(layout, router, columns, cells, x, bottom):
+    """MIM units in columns standing on bottom, each column a list of (key, top net,
+    bottom net) from the lowest up. Top plates leave to the left gap and bottom plates to the
+    right gap on metal4, and drop to the channel. Returns the right edge."""
+    gap_units = [0] * (len(columns) + 1)
+    for index, column in enumerate(columns):
+        gap_units[index] += len(column)
+        gap_units[index + 1] += len(column)
+    gaps = [u(1.2) + n * u(M4_PITCH) for n in gap_units]
+    left = x
+    for index, column in enumerate(columns):
+        width = max(cells[key]["box"][2] - cells[key]["box"][0] for key, _, _ in column)
+        centre = left + gaps[index] + width // 2
+        y = bottom
+        for row, (key, top_net, bottom_net) in enumerate(column):
+            info = cells[key]
+            box = info["box"]
+            origin_y = y - box[1]
+            layout.uses.append((info["cell"], centre, origin_y))
+
+            # top plate to the left gap, at the row's own place from the right
+            top = info["top"]
+            xs = left + gaps[index] - u(0.6) - row * u(M4_PITCH)
+            ys = origin_y + (top[1] + top[3]) // 2
+            layout.rect("metal4", xs - 30, ys - 30, centre + top[0] + 60, ys + 30)
+            router.strap(top_net, xs, ys, "metal4")
+
+            # bottom plate to the right gap
+            strip = info["bottom"]
+            xb = centre + box[2] + u(0.6) + row * u(M4_PITCH)
+            yb = origin_y + (strip[1] + strip[3]) // 2 - u(1.0)
+            layout.rect("metal4", centre + strip[2] - 60, yb - 30, xb + 30, yb + 30)
+            router.strap(bottom_net, xb, yb, "metal4")
+            y += box[3] - box[1] + u(2.0)
+        left = centre + width // 2
+    return left + gaps[-1]
+
+
+def place_replica(layout, router, info, fingers, net_of, x):
+    """The replica as two rows of fingers sharing the drain bus between them, source buses
+    above and below, gates joined by metal1 bars, from x; returns the right edge."""
+    pitch = 96
+    half = fingers // 2
+    box = info["box"]
+    origin = x - box[0] + u(1.2)
+    rows = (0, box[3] * 2 + u(2.0) + 200)
+    buses = {"VSN_low": (box[1] - 100 - 400, box[1] - 100),
+             "d": (box[3] + 100, box[3] + 500),
+             "VSN_high": (rows[1] + box[3] + 100, rows[1] + box[3] + 500)}
+    span = (origin - (half // 2 + 1) * pitch - 60, origin + (half // 2) * pitch + 60)
+    for name, (y1, y2) in buses.items():
+        layout.rect("metal3", span[0], y1, span[1], y2)
+    gate_x = origin - (half // 2 + 1) * pitch
+    right = origin + box[2]
+    for row, y in enumerate(rows):
+        flip = -1 if row else 1
+        layout.uses.append((info["cell"], origin, y, flip))
+        for k in range(half + 1):
+            sx = origin + (k - half // 2) * pitch
+            drain = k % 2 == 1
+            via_y = y + flip * (300 if drain else -300)
+            bus = buses["d"] if drain else (buses["VSN_low"] if row == 0 else buses["VSN_high"])
+            bus_y = (bus[0] + bus[1]) // 2
+            layout.via("via1", sx, via_y)
+            layout.rect("metal2", sx - 20, min(via_y, bus_y), sx + 20, max(via_y, bus_y))
+            layout.via("via2", sx, bus_y)
+        for sign in (1, -1):
+            layout.rect("metal1", gate_x, y + sign * 532, origin + (half // 2) * pitch, y + sign * 578)
+        layout.rect("metal1", gate_x - 23, y - 578, gate_x + 23, y + 578)
+        layout.via("via1", gate_x, y)
+        ring_y = y - flip * (info["ring"][3] - 17)
+        layout.via("mcon", origin + info["ring"][2] - 48, ring_y)
+        layout.rect("metal1", origin + info["ring"][2] - 48, ring_y - 23, right + u(1.8), ring_y + 23)
+        layout.via("via1", right + u(1.8), ring_y)
+    top = buses["VSN_high"][1]
+    layout.rect("metal2", gate_x - 20, rows[0], gate_x + 20, top + 200)
+    router.strap(net_of["g"], gate_x, top + 200)
+    layout.rect("metal2", right + u(1.8) - 20, rows[0] + box[1], right + u(1.8) + 20, top + 200)
+    router.strap(net_of["b"], right + u(1.8), top + 200)
+    d_y = (buses["d"][0] + buses["d"][1]) // 2
+    layout.rect("metal3", span[1] - 100, buses["d"][0], right + u(0.6) + 60, buses["d"][1])
+    layout.via("via2", right + u(0.6), d_y)
+    router.strap(net_of["d"], right + u(0.6), d_y)
+    for xs in (span[0] + u(2), (span[0] + span[1]) // 2, span[1] - u(2)):
+        layout.rect("metal4", xs - 150, (buses["VSN_low"][0] + buses["VSN_low"][1]) // 2 - 50,
+                    xs + 150, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2 + 50)
+        for bus in ("VSN_low", "VSN_high"):
+            for dx in (-80, 80):
+                layout.via("via3", xs + dx, (buses[bus][0] + buses[bus][1]) // 2)
+    vsn_x = (span[0] + span[1]) // 2 + u(0.6)
+    router.strap(net_of["s"], vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2, "metal2")
+    layout.via("via2", vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2)
+    return right + u(3.0), top
+
+
+def order(mos):
+    """Fingers in netlist order, except that the OTA's two input devices, two fingers each,
+    stand as a common-centroid quad A B B A."""
+    sense = [d for d in mos if "in_sense" in d["name"]]
+    ref = [d for d in mos if "in_ref" in d["name"]]
+    if len(sense) == 2 and len(ref) == 2:
+        first = mos.index(sense[0] if mos.index(sense[0]) < mos.index(ref[0]) else ref[0])
+        rest = [d for d in mos if d not in sense + ref]
+        mos = rest[:first] + [sense[0], ref[0], ref[1], sense[1]] + rest[first:]
+    return mos
+
+
+def place_island(layout, router, library, group, x):
+    """Devices whose body is their own net, in a deep n-well with its n-well ring on VDD."""
+    start = x
+    for d in group:
+        info = library[(d["model"], d["w"], d["l"])]
+        x = place_mos(layout, router, info, dict(zip("dgsb", d["nets"])), x) + u(0.4)
+    low = min(library[(d["model"], d["w"], d["l"])]["box"][1] for d in group)
+    high = max(library[(d["model"], d["w"], d["l"])]["box"][3] + u(0.6) for d in group)
+    well = (start + u(1.5), low - u(1.0), x + u(0.5), high + u(1.0))
+    layout.rect("dnwell", *well)
+    ring = (well[0] - u(0.4), well[1] - u(0.4), well[2] + u(0.4), well[3] + u(0.4))
+    inner = (well[0] + u(1.03), well[1] + u(1.03), well[2] - u(1.03), well[3] - u(1.03))
+    for box in ((ring[0], ring[1], ring[2], inner[1]), (ring[0], inner[3], ring[2], ring[3]),
+                (ring[0], ring[1], inner[0], ring[3]), (inner[2], ring[1], ring[2], ring[3])):
+        layout.rect("nwell", *box)
+    tap_y = (ring[1] + inner[1]) // 2
+    layout.rect("nsubdiff", inner[0], tap_y - 50, inner[2], tap_y + 50)
+    layout.rect("nsubdiffcont", inner[0] + 20, tap_y - 17, inner[2] - 20, tap_y + 17)
+    layout.rect("locali", inner[0] + 4, tap_y - 27, inner[2] - 4, tap_y + 27)
+    layout.via("mcon", inner[0] + 60, tap_y)
+    column = ring[0] - u(0.6)
+    layout.rect("metal1", column, tap_y - 23, inner[0] + 60, tap_y + 23)
+    layout.via("via1", column, tap_y)
+    router.strap("VDD", column, tap_y)
+    return ring[2] + u(3.5)
+
+
+def order(mos):
+    """Fingers in netlist order, except that the OTA's two input devices, two fingers each,
+    stand as a common-centroid quad A B B A."""
+    sense = [d for d in mos if "in_sense" in d["name"]]
+    ref = [d for d in mos if "in_ref" in d["name"]]
+    if len(sense) == 2 and len(ref) == 2:
+        first = min(mos.index(sense[0]), mos.index(ref[0]))
+        rest = [d for d in mos if d not in sense + ref]
+        mos = rest[:first] + [sense[0], ref[0], ref[1], sense[1]] + rest[first:]
+    return mos
+
+
+def mim_columns(caps):
+    """The regulator's Miller units in the middle column with its rail units on either side;
+    every other capacitor in columns of three units."""
+    units = []
+    for c in caps:
+        units += [((c["model"], c["w"], c["l"]), c["nets"][0], c["nets"][1], c["name"])] * c["m"]
+    miller = [unit[:3] for unit in units if "miller" in unit[3]]
+    rail = [unit[:3] for unit in units if "rail" in unit[3]]
+    other = [unit[:3] for unit in units if "miller" not in unit[3] and "rail" not in unit[3]]
+    columns = [rail[:len(rail) // 2], miller, rail[len(rail) // 2:]] if miller else []
+    while other:
+        columns.append(other[:3])
+        other = other[3:]
+    return [c for c in columns if c]
+
+
+BAND = 420.0         # width of a device row, um
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    cells = read_cells(ROOT / "cells" / "hb_core.spice", {})
+    read_cells(ROOT / "cells" / "hb_outn.spice", cells)
+    devices = flatten(cells, "hb_core")
+    caps = [d for d in devices if d["model"].startswith("cap")]
+    replica = [d for d in devices if d["name"].endswith("xreplica_xm")]
+    mos = []
+    for d in devices:
+        if "fet" in d["model"] and d not in replica:
+            mos += [dict(d, name="%s_%d" % (d["name"], k)) for k in range(d["m"])]
+    mos = order(mos)
+    keys = sorted({(d["model"], d["w"], d["l"]) for d in mos + caps})
+    library = generate(keys)
+
+    # elements of the rows: plain fingers, then deep n-well islands, then the replica
+    def own_body(d):
+        return d["nets"][3] != ("VSS" if d["model"].startswith("nfet") else "VDD")
+    elements = []
+    for d in mos:
+        if not own_body(d):
+            elements.append(("mos", d))
+    islands = defaultdict(list)
+    for d in mos:
+        if own_body(d):
+            islands[d["nets"][3]].append(d)
+    elements += [("island", group) for group in islands.values()]
+    if replica:
+        r = replica[0]
+        magic("load replica -silent\nbox 0 0 0 0\nmagic::gencell sky130::sky130_fd_pr__%s r0 "
+              "w %g l %g nf %d\nsave replica\nwriteall force" % (r["model"], r["w"], r["l"], r["m"] // 2),
+              "replica")
+        words = (OUT / "replica.mag").read_text().split()
+        cell = words[words.index("use") + 1]
+        layers = layers_of(OUT / (cell + ".mag"))
+        info = {"cell": cell, "box": extent([b for v in layers.values() for b in v]),
+                "ring": extent(layers["locali"])}
+        elements.append(("replica", (info, r)))
+
+    def draw(element, layout, router, x):
+        kind, item = element
+        if kind == "mos":
+            info = library[(item["model"], item["w"], item["l"])]
+            return place_mos(layout, router, info, dict(zip("dgsb", item["nets"])), x) + u(0.4)
+        if kind == "island":
+            return place_island(layout, router, library, item, x + u(3.5))
+        info, r = item
+        return place_replica(layout, router, info, r["m"], dict(zip("dgsb", r["nets"])), x + u(2.0))[0]
+
+    # rows of at most BAND, each drawn at y = 0 and then stacked with its channel above it
+    rows = [[]]
+    x = 0
+    previous = None
+    for element in elements:
+        kind = element[0] if element[0] != "mos" else element[1]["model"][0]
+        if previous and kind != previous:
+            x += u(1.5)
+        previous = kind
+        trial = Layout()
+        right = draw(element, trial, Router(trial), x)
+        if right > u(BAND) and rows[-1]:
+            rows.append([])
+            x = 0
+            previous = None
+            right = draw(element, trial, Router(trial), x)
+        rows[-1].append((element, x))
+        x = right
+
+    parts = []
+    for row in rows:
+        part = Layout()
+        router = Router(part)
+        for element, x in row:
+            draw(element, part, router, x)
+        low = min(b[1] for boxes in part.paint.values() for b in boxes)
+        high = max(b[3] for boxes in part.paint.values() for b in boxes)
+        parts.append((part, router, low, high))
+
+    # the MIM arrays stand above the last channel; drawn once at 0 for their strap columns
+    columns = mim_columns(caps)
+    mim = Layout()
+    mim_router = Router(mim)
+    place_array(mim, mim_router, columns, library, 0, 0)
+
+    # nets in more than one channel meet on metal4 spines left of the rows
+    channel_nets = [{n for n, _, _, _ in router.columns} for _, router, _, _ in parts]
+    channel_nets[-1] |= {n for n, _, _, _ in mim_router.columns}
+    count = defaultdict(int)
+    for nets in channel_nets:
+        for net in nets:
+            count[net] += 1
+    spine = {net: -u(1.0 + index * M4_PITCH)
+             for index, net in enumerate(sorted(n for n in count if count[n] > 1))}
+
+    layout = Layout()
+    y = 0
+    track_y = defaultdict(list)
+    for index, (part, router, low, high) in enumerate(parts):
+        dy = y - low
+        layout.merge(part, dy)
+        router.layout = layout
+        router.columns = [(n, cx, cy + dy, layer) for n, cx, cy, layer in router.columns]
+        if index == len(parts) - 1:
+            router.columns += [(n, cx, cy, layer) for n, cx, cy, layer in mim_router.columns]
+        bottom = high + dy + u(1.0)
+        for net in channel_nets[index]:
+            if net in spine:
+                router.columns.append((net, spine[net], None, "spine"))
+        top = router.tracks(bottom)
+        for net, row in router.track_of.items():
+            track_y[net].append(bottom + u(0.6) + row * u(TRACK))
+        router.bottom = bottom
+        y = top + u(2.0)
+
+    # MIM arrays, then the straps of every channel
+    last = parts[-1][1]
+    shift = y + u(0.5)
+    last.columns = [(n, cx, cy + shift if layer == "metal4" and cy is not None else cy, layer)
+                    for n, cx, cy, layer in last.columns]
+    mim_shifted = Layout()
+    mim_shifted.merge(mim, shift)
+    layout.paint.update({k: layout.paint[k] + v for k, v in mim_shifted.paint.items()})
+    layout.uses += mim_shifted.uses
+    for _, router, _, _ in parts:
+        router.finish(router.bottom)
+    for net, x in spine.items():
+        ys = track_y[net]
+        layout.rect("metal4", x - 30, min(ys) - 48, x + 30, max(ys) + 48)
+        for ty in ys:
+            layout.via("via3", x, ty)
+
+    # ports on their tracks
+    for net in PORTS:
+        router = next((r for _, r, _, _ in parts if net in r.track_of), None)
+        if router is None:
+            print("port %s has no pin in the layout" % net)
+            continue
+        router.label(router.bottom, net)
+    layout.write(OUT / "hb_core.mag")
+    report = magic("load hb_core\nselect top cell\ndrc catchup\ndrc check\n"
+                   "puts \"DRC_COUNT [drc list count total]\"\n"
+                   "foreach {w b} [drc listall why] { puts \"DRC_WHY [llength $b] $w :: [lrange $b 0 1]\" }\n"
+                   "gds write hb_core.gds", "hb_core")
+    for line in report.splitlines():
+        if line.startswith("DRC_"):
+            print(line)
+
+
+if __name__ == "__main__":
+    main()
