@@ -1,160 +1,165 @@
-* typed out by cells/hb_reg.py
 .subckt hb_reg VDD VSS PD SSEN RAISE VBP VBN VNREF VSN VSNS READY
 
-* control logic, long devices against leakage at ff, 70 c
-xpd_inv_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xpd_inv_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xssen_inv_p ssen_b SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xssen_inv_n ssen_b SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xraise_inv_p raise_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xraise_inv_n raise_b RAISE VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xoff_pa off pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xoff_pb off SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xoff_na off pd_b off_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xoff_nb off_mid SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xoff_inv_p off_b off VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xoff_inv_n off_b off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+* power-down
+xawake_p awake PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ l=0.5 against leakage at ff, 70 c
+xawake_n awake PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vsn tie, on under pd, without ssen, and until armed
-xunarmed_pa unarmed_mid armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xunarmed_pb unarmed q unarmed_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xunarmed_na unarmed armed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xunarmed_nb unarmed q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xrelease_p release unarmed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xrelease_n release unarmed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xtie_logic_pa tie release VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xtie_logic_pb tie off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xtie_logic_na tie release tie_logic_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xtie_logic_nb tie_logic_mid off_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+* mode latch
+* SSEN is sampled only while PD is high and held until the next PD, so a change of SSEN
+* while awake moves neither VSN nor the output. The held node is unshift, so that an
+* operating point found from all nodes at 0 V lands in the shifted mode. An awake
+* operating point still needs a nodeset on unshift, as READY needs one.
+xsample_pa sample_1 SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsample_pb unshift awake sample_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsample_na unshift PD sample_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsample_nb sample_2 SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshift_p shift unshift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshift_n shift unshift VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_pa keep_1 shift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_pb unshift PD keep_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_na unshift awake keep_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_nb keep_2 shift VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* tail lift while raise is high after ready
-xlift_pa lift_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xlift_pb lift_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xlift_na lift_b RAISE lift_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
-xlift_nb lift_mid q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series pair
+* off under pd or unshifted
+xoff_pa off awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoff_pb off shift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoff_na off awake off_1 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoff_nb off_1 shift VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* preset while raise is high before ready
-xpreset_pa preset_mid raise_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xpreset_pb preset q preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xpreset_na preset raise_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xpreset_nb preset q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xpreset_inv_p preset_b preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xpreset_inv_n preset_b preset VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+* switched supply
+xsupply supply off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 10 mv at the 10 ua of a wake
 
 * holdup
-xhold_switch hold_src off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops under a millivolt at 6 ua
-xhold VSN VBP hold_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 2 ua
-xhold_extra_switch extra_src preset_b hold_src VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop at 4 ua
-xhold_extra VSN VBP extra_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triples the holdup while vsn charges
+xhold VSN VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 2 im
+xhold_switch extra preset_b supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_extra VSN VBP extra VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triples the holdup while vsn charges
 
 * ota tail
-xtail_switch tail_src off VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to keep the tail in saturation at 1.62 v
-xtail_1 tail_1 VBP tail_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two strings of five units give 0.4 im
-xtail_2 tail_2 VBP tail_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail stack
-xtail_3 tail_3 VBP tail_2 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail stack
-xtail_4 tail_4 VBP tail_3 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail stack
-xtail_5 tail VBP tail_4 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail stack
-xlift_switch lift_src lift_b tail_src VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xlift_top lift_stack VBP lift_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two series units raise the tail by im/2
-xlift_bottom tail VBP lift_stack VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second series unit
+xtail_1 tail_1 VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two strings of five units, 0.4 im
+xtail_2 tail_2 VBP tail_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_3 tail_3 VBP tail_2 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_4 tail_4 VBP tail_3 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_5 tail VBP tail_4 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlift_switch lift lift_b supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlift_1 lift_1 VBP lift VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two series units add im/2
+xlift_2 tail VBP lift_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ota
-xin_sense mirror VSNS tail VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, long for output resistance
-xin_ref shunt_gate VNREF tail VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xin_sense
+* ota input quad
+xin_sense_a mirror VSNS tail VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, long for output resistance
+xin_ref_a shunt_gate VNREF tail VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_ref_b shunt_gate VNREF tail VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin_sense_b mirror VSNS tail VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ota load
 xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
-xload_out shunt_gate mirror VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xload_diode
+xload_out shunt_gate mirror VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* shunt
+* shunt and tie
 xshunt VSN shunt_gate VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ weak inversion up to 12 ua
-xshunt_clamp shunt_gate off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current to carry
-xtie VSN tie VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, about 60 ohm when on
+xshunt_clear shunt_gate off VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtie VSN armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=1 m=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 ohm, carries the output current when unshifted
 
-* shunt gate preset, a diode copy of the shunt at the normal holdup
-xcopy_switch copy_src preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xcopy_source copy VBP copy_src VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xhold
+* shunt gate preset
+* the shunt gate starts from a diode copy of the shunt at the normal holdup, so VSN does
+* not run past vnref while the ota slews.
+xcopy_switch copy_supply preset_b supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_source copy VBP copy_supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xhold
 xcopy copy copy VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=5 nf=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xshunt
-xpreset copy preset shunt_gate VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xpreset_switch copy preset shunt_gate VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* compensation in 1 pf units
-xmiller_1 shunt_gate VSN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pf puts the unity gain near 0.26 mhz
-xmiller_2 shunt_gate VSN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ miller unit
-xrail_1 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 4 pf on vsn
-xrail_2 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ rail unit
-xrail_3 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ rail unit
-xrail_4 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ rail unit
+* miller units
+xmiller_1 shunt_gate VSN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf units, four give 2 pf
+xmiller_2 shunt_gate VSN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xmiller_3 shunt_gate VSN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xmiller_4 shunt_gate VSN sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
-* ready comparator, an unbalanced pair that trips about 50 mv below vnref
-xcomp_source comp_sw VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, im
-xcomp_switch comp_tail q comp_sw VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready is set
+* rail units
+xrail_1 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_2 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_3 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_4 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_5 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_6 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_7 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xrail_8 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+
+* ready comparator
+* an unbalanced pair trips about 25 mv below vnref. With VSN tied at VSS and vnref still
+* low it already reads tripped, so it must first see VSN low (arming) before it may set READY.
+xcomp_source comp_supply VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
+xcomp_switch comp_tail q comp_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
 xcomp_sense comp_mirror VSN comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 1.62 v
-xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, n vt ln 4 of offset
-xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror
-xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcomp_diode
-xcomp_clear comp_out q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the second stage off after ready
-xgain set_b comp_out VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
-xgain_load set_b VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit, carries current only while tripping
-xgain_hold set_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds set_b high under pd
+xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, n vt ln 2 of offset
+xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_clear comp_out q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcomp_clear_off comp_out off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* arming
-* vsn and vnref both start at vss, where the comparator already reads tripped. vsn is
-* therefore held at vss until the sense side carries 2/3 of the tail, which happens once
-* vnref is about 80 mv up, and ready can set only after that.
-xarm_copy arm_b comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the sense side current
-xarm_top arm_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two strings of three units give 2/3 of the tail
-xarm_middle arm_2 VBP arm_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xarm_bottom arm_b VBP arm_2 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xarm_hold arm_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds arm_b high under pd
+* trip stage, held off until armed
+xtrip trip_b comp_out VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrip_load trip_b VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im, flows only while tripping
+xtrip_hold trip_b armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enable, charged by im/2 once im flows, so that the comparator has settled before
-* either latch can be set
-xenable_1 enable_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two series units give im/2
-xenable_2 enable VBP enable_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xenable_clear enable PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current to carry
-xenable_cap enable VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, about 0.1 us at im/2
+* arm stage, low once the sense side carries 2/3 of the tail
+xarm_copy arm_b comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarm_1 arm_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two strings of three units, 2/3 im
+xarm_2 arm_2 VBP arm_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xarm_3 arm_b VBP arm_2 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xarm_hold arm_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* arm latch, cleared by pd and on power-up
-* both latches are set only through an nfet on enable, and their capacitors hold them
-* cleared while the supply is too low for the logic
-xarm_request_p arm_request arm_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xarm_request_n arm_request arm_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xarmedb_pa armedb_mid arm_request VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
-xarmedb_pb armed_b armed armedb_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
-xarmedb_na armedb_low arm_request VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
-xarmedb_enable armed_b enable armedb_low VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
-xarmedb_nb armed_b armed VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xarmed_pa armed_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xarmed_pb armed armed_b armed_mid VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xarmed_na armed PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
-xarmed_nb armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
-xarmed_hold armed_b VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp
-xarmed_clear armed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff
+* arm latch, armed = nand(arm_b, armed_b, q_b) and armed_b = nand(awake, shift, armed)
+* armed_b holds the tie on. READY also sets the latch, so that an operating point with
+* READY high releases VSN.
+xarmed_pa armed arm_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarmed_pb armed armed_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarmed_pc armed q_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarmed_na armed arm_b armed_1 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ tripled for the series stack
+xarmed_nb armed_1 armed_b armed_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xarmed_nc armed_2 q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xarmed_b_pa armed_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarmed_b_pb armed_b shift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarmed_b_pc armed_b armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xarmed_b_na armed_b awake armed_3 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xarmed_b_nb armed_3 shift armed_4 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xarmed_b_nc armed_4 armed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xarmed_clear armed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, clears the latch on a supply ramp
 
-* go is high once armed and tripped
-xgo_pa go_mid set_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xgo_pb go armed_b go_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ doubled for the series pair
-xgo_na go set_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xgo_nb go armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
+* ready latch, q = nand(trip_b, shift, q_b) and q_b = nand(awake, q)
+* unshifted, q is already set under PD, so READY rises as soon as PD falls.
+xq_pa q trip_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_pb q shift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_pc q q_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_na q trip_b q_1 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ tripled for the series stack
+xq_nb q_1 shift q_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xq_nc q_2 q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xq_b_pa q_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_pb q_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_na q_b awake q_3 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_nb q_3 q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_hold q_b VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, clears the latch on a supply ramp
 
-* ready latch, set by go or at once without ssen, cleared by pd and on power-up
-xqb_pa qb_1 go VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up
-xqb_pb qb_2 ssen_b qb_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up
-xqb_pc q_b q qb_2 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=3 nf=1 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up
-xqb_na qb_low go VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
-xqb_enable q_b enable qb_low VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the latch
-xqb_nb q_b ssen_b VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xqb_nc q_b q VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xq_pa q_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xq_pb q q_b q_mid VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xq_na q PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
-xq_nb q q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
-xq_hold q_b VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, outweighs leakage on a 10 us ramp
-xq_clear q VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff
+* ready out
+xready_p READY q_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wire to the master and the buffer
+xready_n READY q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output buffer
-xready_inv_p ready_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
-xready_inv_n ready_b q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage
-xready_p READY ready_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wire to the master
-xready_n READY ready_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wire to the master
+* preset while raise is high and ready is not
+xpreset_b_pa preset_b RAISE VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_b_pb preset_b q_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_b_na preset_b RAISE preset_1 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_b_nb preset_1 q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_p preset preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_n preset preset_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tail raise while raise is high after ready
+* lift_b rises at Im into 0.5 pf, so the tail falls back over about a microsecond. An abrupt
+* step couples through the input pair into vnref and moves VSN by several millivolts.
+xlift_b_source lift_b_supply VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
+xlift_b_pa lift_b RAISE lift_b_supply VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlift_b_pb lift_b q lift_b_supply VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlift_b_na lift_b RAISE lift_b_1 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlift_b_nb lift_b_1 q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlift_b_hold lift_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlift_b_cap lift_b VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * wire loads
 cw_shunt_gate shunt_gate VSS 5f
