@@ -5,20 +5,17 @@ xawake_p awake PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 a
 xawake_n awake PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mode latch
-* SSEN is sampled only while PD is high and held until the next PD, so a change of SSEN
-* while awake moves neither VSN nor the output. The held node is unshift, so that an
-* operating point found from all nodes at 0 V lands in the shifted mode. An awake
-* operating point still needs a nodeset on unshift, as READY needs one.
-xsample_pa sample_1 SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsample_pb unshift awake sample_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsample_na unshift PD sample_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsample_nb sample_2 SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* unshift is set only while PD is high and SSEN is low, and SSEN high clears it at any
+* time. A fall of SSEN while awake is therefore ignored until the next PD, and a rise
+* enters the shifted mode at once. Holding a rise too would leave the awake operating
+* point with SSEN high undefined, and the benches then land in either mode.
+xsample_pa sample_1 SSEN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsample_pb unshift awake sample_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsample_n unshift SSEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xshift_p shift unshift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xshift_n shift unshift VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeep_pa keep_1 shift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkeep_pb unshift PD keep_1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkeep_na unshift awake keep_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkeep_nb keep_2 shift VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_p unshift shift VDD VDD sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, overdriven by both sample paths
+xkeep_n unshift shift VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
 
 * off under pd or unshifted
 xoff_pa off awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
