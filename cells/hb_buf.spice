@@ -1,74 +1,153 @@
 .subckt hb_buf VDD VSS PD READY BOOST VBP VBN VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS
 
 * mode logic
-xinv_pd_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_pd_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xnand_hold_n1 hold READY hold_mid VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_hold_n2 hold_mid pd_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_hold_p1 hold READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnand_hold_p2 hold pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnor_preset_n1 preset PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnor_preset_n2 preset READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnor_preset_p1 preset_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnor_preset_p2 preset READY preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinv_preset_n preset_b preset VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_preset_p preset_b preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_pd_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_pd_p pd_b PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage
+xnand_hold_n1 hold READY hold_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_hold_n2 hold_mid pd_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_hold_p1 hold READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_hold_p2 hold pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslow_n hold_slow hold_b VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, so the follower switch closes over about 200 ns
+xslow_p hold_slow hold_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslow_cap hold_slow VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xinv_hold_n hold_b hold VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_hold_p hold_b hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnor_preset_n1 preset PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_preset_n2 preset ready_late VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_preset_p1 preset_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_preset_p2 preset ready_late preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_waking_n1 waking PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_waking_n2 waking READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_waking_p1 waking_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_waking_p2 waking READY waking_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdelay_n ready_slow READY VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, with the capacitor below it holds the presets about 500 ns past ready
+xdelay_p ready_slow READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay_cap ready_slow VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xdelay_inv_n ready_late ready_slow VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay_inv_p ready_late ready_slow VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnor_late_n1 preset_late PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_late_n2 preset_late ready_late VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_late_p1 late_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_late_p2 preset_late ready_late late_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xinv_late_n preset_late_b preset_late VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_late_p preset_late_b preset_late VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_preset_n preset_b preset VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_preset_p preset_b preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_boost_n boost_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_boost_p boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_load_n1 load_all boost_b load_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_load_n2 load_mid hold_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_load_p1 load_all boost_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_load_p2 load_all hold_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* cascode pair, bodies on their sources in deep n-well
-xcascode IB IB2 d d sky130_fd_pr__nfet_01v8_lvt l=4 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, so d hardly moves while x lands away from vg after a wake
-xdiode IB2 IB2 VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=4 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the cascode
+* driven cascode, bodies on their sources in deep n-well
+xcascode IB gate d d sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode IB2 IB2 VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the cascode at the same current
+xdiode_cap IB2 VDREF sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds the gate reference above the gain stage at low codes
+
+* gain stage on vdref - d, flat to a few mhz
+xamp_d gate d amp_tail VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_ref amp_mirror VDREF amp_tail VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_load amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_copy gate amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the mirror diode sits near the output level and the pair sees equal drains
+xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im/2
+xgain gate IB2 VSS sky130_fd_pr__res_high_po w=0.35 l=330 $ gain of about 5 with the pair at im/4 each
 
 * replica
 xreplica d VBFB VSN VSS hb_outn
 
-* presets to vdref, open under pd
-xpreset_x_n IB preset VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpreset_x_p IB preset_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transmission gate, the nfet alone is weak at 0.9 v and 1.62 v supply
-xpreset_d_n d preset VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpreset_d_p d preset_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as for x
+* summing node capacitance
+xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcap_11 IB bottom_11 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
+xcap_12 IB bottom_12 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2
+xcap_13 IB bottom_13 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
+xcancel IB boost_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ returns the charge that vbias pulls through the replica gate-drain overlap at the end of boost
 
-* capacitance on x
-xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 56 deg at code 16 with the lead capacitor
-xcap_10 IB code_10 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=1 mult=1 $ binary units follow the replica gm from code 1024 up
-xcap_11 IB code_11 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=2 mult=2
-xcap_12 IB code_12 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=4 mult=4
-xcap_13 IB code_13 sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=8 mult=8
-xswitch_10 code_10 CODE10 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_11 code_11 CODE11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_12 code_12 CODE12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswitch_13 code_13 CODE13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 ns with 4.6 pf
+* unit switches
+* an open unit leaves its bottom plate floating on the leakage of its switch, so it closes
+* with no step on the plate and no charge into the summing node
+xor_11_n1 select_11_b CODE11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_11_n2 select_11_b load_all VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_11_p1 select_11_mid CODE11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xor_11_p2 select_11_b load_all select_11_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xor_11_inv_n select_11 select_11_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_11_inv_p select_11 select_11_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch_11 bottom_11 select_11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xor_12_n1 select_12_b CODE12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_12_n2 select_12_b load_all VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_12_p1 select_12_mid CODE12 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xor_12_p2 select_12_b load_all select_12_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xor_12_inv_n select_12 select_12_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_12_inv_p select_12 select_12_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch_12 bottom_12 select_12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xor_13_n1 select_13_b CODE13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_13_n2 select_13_b load_all VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_13_p1 select_13_mid CODE13 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xor_13_p2 select_13_b load_all select_13_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xor_13_inv_n select_13 select_13_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xor_13_inv_p select_13 select_13_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch_13 bottom_13 select_13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* level shift across the coupling capacitor
-* the bottom plate sits on x, where its parasitic only adds to the loop capacitor
-xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, sets how far x lands from vg after a wake
-xlead follower_gate d sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, feeds d forward past the replica drain pole
-xpreset_gate follower_gate hold VBN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vbn tracks the follower gate over corners
+* level shift across the coupling capacitor, bottom plate on the summing node
+xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* slow servo holding x at vg
-* every servo current flows through the coupling capacitor into x and adds to the replica current, so the servo is kept weak
-xtail tail IB2 VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about ib/10, so the servo gm follows the code
-xfloor_a tail VBN floor_1 VSS sky130_fd_pr__nfet_01v8 l=20 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series sink a few na, above the lvt mirror leakage at low codes
-xfloor_b floor_1 VBN floor_2 VSS sky130_fd_pr__nfet_01v8 l=20 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor_c floor_2 VBN floor_3 VSS sky130_fd_pr__nfet_01v8 l=20 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfloor_d floor_3 VBN VSS VSS sky130_fd_pr__nfet_01v8 l=20 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xservo_x servo_a IB tail tail sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xservo_vg servo_b IB2 tail tail sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode width keeps the tail saturated
-xload_a servo_a servo_a VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=64 mult=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_b servo_b servo_b VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=64 mult=64 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the pair 0.3 v of drain headroom at ss_cold
-xout_a follower_gate servo_a VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout_b servo_m servo_b VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/64 of each side, so servo current while it slews stays under 1% of ib
-xmirror_diode servo_m servo_m VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_out follower_gate servo_m VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for low leakage on the follower gate
+* servo centring the summing node on the diode level
+* charge it puts on the follower gate also lifts the summing node, so its transconductance must
+* stay well under the replica's at the lowest code; the tail is a fixed fraction of a nanoampere
+xservo_x servo_load IB servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body effect drops the tail far enough to keep the pair saturated at ss_cold
+xservo_ref follower_gate IB2 servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo_load servo_load servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ not lvt, whose leakage matches the tail at ff_hot
+xservo_copy follower_gate servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xservo_tail servo_tail servo_bias VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xservo_bias servo_bias servo_bias VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xservo_feed servo_bias servo_top VDD VDD sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/150 of the top diode
+xservo_top servo_top servo_top VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xservo_source servo_top VBN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about im/20
 
-* follower
-xfollower_switch follower_drain hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the follower while vbias is clamped
-xfollower follower_drain follower_gate VBIAS VBIAS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 ua puts its pole well above the code 16383 loop
-xfollower_sink VBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two im units, so vbias falls fast enough at the end of boost
-xclamp VBIAS hold VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak clamp
+* follower, width switched at constant current
+* sixteen times the width during boost raises its gate-source voltage by n vt ln 16 when boost
+* ends, as the replica needs, so neither the follower gate nor the summing node has to move
+xfollower follower_drain follower_gate VBIAS VBIAS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfollower_wide follower_drain follower_gate wide_source wide_source sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=120 mult=120 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfollower_switch follower_drain hold_slow VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwide_switch wide_source load_all VBIAS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the source, where opening it moves the gate far less than a drain switch swinging from vdd
+xwide_keep wide_source VBN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the open source near vbias and gives it a dc level
+xfollower_sink VBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four im units
+xclamp VBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak clamp
+xclamp_vsn VBIAS waking VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds vbias on vsn before ready, so the follower lifts it half as far
+
+* presets between pd and ready
+* the summing node starts from a copy of the cascode diode at the boost current and the follower
+* gate from a stack on vsn at the boost densities, so the loop starts near its boost state. All
+* three are held until the follower has slowly lifted vbias, whose step would otherwise kick the
+* follower gate through the wide follower and d through the replica's gate-drain overlap
+xpreset_x_n IB preset x_top VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_x_p IB preset_b x_top VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtop_switch top_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_source x_top VBP top_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
+xtop_diode x_top x_top VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the cascode
+xpreset_d_n d preset_late VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_d_p d preset_late_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_g_n follower_gate preset stack_top VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage onto the follower gate
+xpreset_g_p follower_gate preset_b stack_top VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstack_switch stack_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstack_source stack_top VBP stack_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
+xstack_follower stack_top stack_top stack_mid stack_mid sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower density in boost
+xstack_replica stack_mid stack_mid VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica density in boost
+
+* power-down pulls
+xoff_x IB PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the summing node
+xoff_d d PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_ib2 IB2 PD VDREF VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the diodes' wells sit on vdref, so their drains go there too and carry nothing
+xoff_gate follower_gate PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_servo servo_tail PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_top x_top PD VDREF VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_stack stack_top PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_IB IB VSS 5f
 cw_d d VSS 5f
 cw_IB2 IB2 VSS 5f
+cw_gate gate VSS 5f
 cw_follower_gate follower_gate VSS 5f
 .ends hb_buf
