@@ -116,7 +116,7 @@ xfollower_sink VBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=4 mult=4
 xclamp VBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak clamp
 xclamp_vsn VBIAS waking VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds vbias on vsn before ready, so the follower lifts it half as far
 
-* presets between pd and ready
+* presets after pd falls
 * the summing node starts from a copy of the cascode diode at the boost current and the follower
 * gate from a stack on vsn at the boost densities, so the loop starts near its boost state. All
 * three are held until the follower has slowly lifted vbias, whose step would otherwise kick the
