@@ -6,7 +6,7 @@ PYPKGS := numpy scipy matplotlib pytest
 
 .PHONY: all deps cells sim test pytest signoff pending clean
 
-GENERATED := cells/hb_master.spice cells/hb_splitter.spice cells/hb_reg.spice
+GENERATED := cells/hb_splitter.spice cells/hb_reg.spice
 
 all: deps cells
 	signoff sim $(CONFIG) wake --corner tt

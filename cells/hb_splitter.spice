@@ -107,15 +107,25 @@ xicb0n cb0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad
 xicb0p cb0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * out mirror
-xpout out out VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for 3% at code 64
-xpib IB out VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpib2 IB2 out VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout out og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for 3% at code 64
+xpib IB og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpib2 IB2 og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the diode connection opens under pd, so that out can rest at vss
+xogn og pdb out VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xogp og PD out VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not lvt, which leaks 17 na under pd at ff_hot
+xogoff og pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump load, off during boost so that the join carries all of dump into out
 xpdump dump dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xpout, so dump sits where out does
-xdgn dg boostb dump VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdgp dg BOOST dump VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdgoff dg boostb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdgn dg diode dump VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdgp dg diodeb dump VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdgoff dg diode VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdion1 diode PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdion2 diode BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdiop1 diom PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdiop2 diode BOOST diom VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xidion diodeb diode VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xidiop diodeb diode VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * join, tapered
 * jn falls through a starved pull-down, so the join opens over a few hundred ns after boost
@@ -130,20 +140,19 @@ xipdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2
 
 * gate bias
 * out and dump copies always sum to im/16, which sets vg on two stacked diodes
-xvgo vg out VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1/16 of xpout
+xvgo vg og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1/16 of xpout
 xvgd vg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xvg1 vg vg vgm VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvg2 vgm vgm VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvg2 vgm vgm vgs VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgcut vgs pdb VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the stack under pd, long against leakage at ff_hot
 
-* start-up kick
-* q is precharged under pd and follows vdd on a supply ramp, so after either wake a follower
-* lifts vg at once. the im/16 copies alone would take microseconds to charge the ladder gates.
-xqpre q pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcq q VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 ff
-xqdis q vg VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lets the kick run about 100 ns past vg = vth
-xkick VDD q kk VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkicksw kk pdb vg VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvgoff vg PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* power-down levels
+* under pd the ladder is turned fully on with every node at vss, because ladder nodes that hang
+* between off devices leave ss_cold without an operating point. vg then starts high at wake.
+xvgon vg pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ximoff IM_SPL PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutoff out PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdumpoff dump PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_out out VSS 10f
