@@ -4,7 +4,7 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {gsub(/"/, 
 PYTHON ?= python3
 PYPKGS := numpy scipy matplotlib pytest
 
-.PHONY: all deps cells sim test pytest signoff pending clean
+.PHONY: all deps cells layout sim test pytest signoff pending clean
 
 GENERATED := cells/hb_splitter.spice
 
@@ -18,7 +18,7 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q $(PYPKGS)
 
-sim: deps cells
+sim: deps cells layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
 	  *) echo "error: unknown bench '$(BENCH)'; benches: $(BENCHES)"; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -28,11 +28,17 @@ sim: deps cells
 cells:
 	@for script in $(GENERATED:.spice=.py); do $(PYTHON) $$script || exit 1; done
 
+layout: build/layout/hb_core.gds
+
+build/layout/hb_core.gds: layout/hb_core.py cells/hb_core.spice cells/hb_ref.spice cells/hb_reg.spice cells/hb_buf.spice
+	$(PYTHON) layout/hb_core.py
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cells
+signoff: deps cells layout
 	signoff run $(CONFIG)
+	signoff run signoff/hb_core.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

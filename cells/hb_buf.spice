@@ -18,7 +18,7 @@ xnor_preset_p1 preset_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m
 xnor_preset_p2 preset ready_late preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdelay_n ready_slow READY VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, with the capacitor below it holds the presets about 500 ns past ready
 xdelay_p ready_slow READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay_cap ready_slow VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xdelay_cap ready_slow VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=2 mult=2
 xdelay_inv_n ready_late ready_slow VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay_inv_p ready_late ready_slow VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnor_late_n1 preset_late PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,7 +50,7 @@ xamp_tail amp_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 m=1 mult=1 a
 xgain gate IB2 VSS sky130_fd_pr__res_high_po w=0.35 l=330 $ gain of about 5 with the pair at im/4 each
 
 * replica
-xreplica d VBFB VSN VSS hb_outn
+xreplica d VBFB VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the output device's own line
 
 * summing node capacitance
 xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -85,7 +85,7 @@ xor_13_inv_p select_13 select_13_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 
 xswitch_13 bottom_13 select_13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level shift across the coupling capacitor, bottom plate on the summing node
-xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
 
 * servo centring the summing node on the diode level
 * charge it puts on the follower gate also lifts the summing node, so its transconductance must
@@ -139,10 +139,4 @@ xoff_servo servo_tail PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mul
 xoff_top x_top PD VDREF VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_stack stack_top PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-cw_IB IB VSS 5f
-cw_d d VSS 5f
-cw_IB2 IB2 VSS 5f
-cw_gate gate VSS 5f
-cw_follower_gate follower_gate VSS 5f
 .ends hb_buf

@@ -158,7 +158,4 @@ xlift_b_nb lift_b_1 q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult
 xlift_b_hold lift_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlift_b_cap lift_b VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
-* wire loads
-cw_shunt_gate shunt_gate VSS 5f
-cw_copy copy VSS 2f
 .ends hb_reg

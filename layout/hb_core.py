@@ -106,8 +106,15 @@ def generate(keys):
     """One generated cell for each model and size; returns their names and pin places."""
     lines = ["load devices -silent"]
     for index, (model, w, l) in enumerate(keys):
+        if model.startswith("res"):
+            segments = 2 * max(1, int(round(l / 33.0)))
+            generator = "%s_0p35 k%d w %g l %g nx %d snake 1" % (model, index, w, l / segments, segments)
+        elif model.startswith("cap"):
+            generator = "%s k%d w %g l %g" % (model, index, w, l)
+        else:
+            generator = "%s k%d w %g l %g nf 1 botc 0" % (model, index, w, l)
         lines += ["box %dum 0 %dum 0" % (index * 60, index * 60),
-                  "magic::gencell sky130::sky130_fd_pr__%s k%d w %g l %g nf 1%s" % (model, index, w, l, "" if model.startswith("cap") else " botc 0")]
+                  "magic::gencell sky130::sky130_fd_pr__" + generator]
     magic("\n".join(lines + ["save devices", "writeall force"]), "devices")
     words = (OUT / "devices.mag").read_text().split()
     names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
@@ -122,9 +129,15 @@ def generate(keys):
             cells[key] = {"cell": cell, "box": extent(layers["metal3"] + m4),
                           "top": extent([b for b in m4 if b not in strip]), "bottom": extent(strip)}
             continue
+        if key[0].startswith("res"):
+            ends = sorted(layers["xpolycontact"])
+            cells[key] = {"cell": cell, "box": extent([b for v in layers.values() for b in v]),
+                          "a": ends[0], "b": ends[-1], "ring": extent(layers["locali"])}
+            continue
         metal = layers["metal1"]
-        strips = [b for b in metal if b[2] <= 0 or b[0] >= 0]
-        pads = [b for b in metal if b[0] < 0 < b[2]]
+        pad_bottom = min(b[1] for b in metal if b[0] < 0 < b[2])
+        pads = [b for b in metal if b[1] >= pad_bottom]
+        strips = [b for b in metal if b[1] < pad_bottom and (b[2] <= 0 or b[0] >= 0)]
         ring = extent(layers["locali"])
         cells[key] = {"cell": cell, "box": extent([b for v in layers.values() for b in v]),
                       "s": extent([b for b in strips if b[2] <= 0]),
@@ -266,6 +279,26 @@ def place_mos(layout, router, info, net_of, x, y0=0):
     return origin + max(box[2], column_d + u(0.3))
 
 
+def place_res(layout, router, info, net_of, x):
+    """A snaked poly resistor with both ends at its foot, strapped up through its body."""
+    ring = info["ring"]
+    column_b = ring[0] - u(STRAP)
+    origin = x - column_b + u(0.3)
+    layout.uses.append((info["cell"], origin, 0))
+    for pin in "ab":
+        end = info[pin]
+        cx, cy = origin + (end[0] + end[2]) // 2, (end[1] + end[3]) // 2
+        layout.via("mcon", cx, cy)
+        layout.via("via1", cx, cy)
+        router.strap(net_of[pin], cx, cy)
+    cx, cy = ring[0] + 48, ring[1] + 17
+    layout.via("mcon", origin + cx, cy)
+    layout.rect("metal1", origin + column_b, cy - 23, origin + cx, cy + 23)
+    layout.via("via1", origin + column_b, cy)
+    router.strap(net_of["body"], origin + column_b, cy)
+    return origin + info["box"][2] + u(0.4)
+
+
 def place_array(layout, router, columns, cells, x, bottom):
     """MIM units in columns standing on bottom, each column a list of (key, top net,
     bottom net) from the lowest up. Top plates leave to the left gap and bottom plates to the
@@ -295,7 +328,7 @@ def place_array(layout, router, columns, cells, x, bottom):
 
             # bottom plate to the right gap
             strip = info["bottom"]
-            xb = centre + box[2] + u(0.6) + row * u(M4_PITCH)
+            xb = centre + width // 2 + u(0.6) + row * u(M4_PITCH)
             yb = origin_y + (strip[1] + strip[3]) // 2 - u(1.0)
             layout.rect("metal4", centre + strip[2] - 60, yb - 30, xb + 30, yb + 30)
             router.strap(bottom_net, xb, yb, "metal4")
@@ -355,7 +388,7 @@ def place_replica(layout, router, info, fingers, net_of, x):
         for bus in ("VSN_low", "VSN_high"):
             for dx in (-80, 80):
                 layout.via("via3", xs + dx, (buses[bus][0] + buses[bus][1]) // 2)
-    vsn_x = (span[0] + span[1]) // 2 + u(0.6)
+    vsn_x = origin + (1 if (half // 2) % 2 else 2) * pitch
     router.strap(net_of["s"], vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2, "metal2")
     layout.via("via2", vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2)
     return right + u(3.0), top
@@ -421,7 +454,15 @@ def mim_columns(caps):
     miller = [unit[:3] for unit in units if "miller" in unit[3]]
     rail = [unit[:3] for unit in units if "rail" in unit[3]]
     other = [unit[:3] for unit in units if "miller" not in unit[3] and "rail" not in unit[3]]
-    columns = [rail[:len(rail) // 2], miller, rail[len(rail) // 2:]] if miller else []
+    columns = []
+    if miller:
+        # a ring of dummy units, both plates on VSS, round the regulator's units
+        inner = [rail[:len(rail) // 2], miller, rail[len(rail) // 2:]]
+        dummy = (rail[0][0], "VSS", "VSS")
+        height = max(len(c) for c in inner) + 2
+        columns = [[dummy] * height]
+        columns += [[dummy] + c + [dummy] * (height - 1 - len(c)) for c in inner]
+        columns += [[dummy] * height]
     while other:
         columns.append(other[:3])
         other = other[3:]
@@ -433,14 +474,22 @@ BAND = 420.0         # width of a device row, um
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    for stale in OUT.glob("*.mag"):
+        stale.unlink()
     cells = read_cells(ROOT / "cells" / "hb_core.spice", {})
     read_cells(ROOT / "cells" / "hb_outn.spice", cells)
     devices = flatten(cells, "hb_core")
     caps = [d for d in devices if d["model"].startswith("cap")]
-    replica = [d for d in devices if d["name"].endswith("xreplica_xm")]
+    for c in caps:
+        if max(c["w"], c["l"]) > 30:
+            sys.exit("%s is %g x %g um; the kit's MIM generator draws at most 30 um, so the schematic "
+                     "must write it as equal units" % (c["name"], c["w"], c["l"]))
+    # finger arrays at the output device's density are drawn as two rows of shared fingers
+    arrays = [d for d in devices if d["model"] == "nfet_01v8" and (d["w"], d["l"]) == (5, 0.15)
+              and d["m"] >= 100 and d["nets"][3] == "VSS"]
     mos = []
     for d in devices:
-        if "fet" in d["model"] and d not in replica:
+        if ("fet" in d["model"] or d["model"].startswith("res")) and d not in arrays:
             mos += [dict(d, name="%s_%d" % (d["name"], k)) for k in range(d["m"])]
     mos = order(mos)
     keys = sorted({(d["model"], d["w"], d["l"]) for d in mos + caps})
@@ -448,7 +497,7 @@ def main():
 
     # elements of the rows: plain fingers, then deep n-well islands, then the replica
     def own_body(d):
-        return d["nets"][3] != ("VSS" if d["model"].startswith("nfet") else "VDD")
+        return d["nets"][-1] != ("VDD" if d["model"].startswith("pfet") else "VSS")
     elements = []
     for d in mos:
         if not own_body(d):
@@ -458,12 +507,11 @@ def main():
         if own_body(d):
             islands[d["nets"][3]].append(d)
     elements += [("island", group) for group in islands.values()]
-    if replica:
-        r = replica[0]
-        magic("load replica -silent\nbox 0 0 0 0\nmagic::gencell sky130::sky130_fd_pr__%s r0 "
-              "w %g l %g nf %d\nsave replica\nwriteall force" % (r["model"], r["w"], r["l"], r["m"] // 2),
-              "replica")
-        words = (OUT / "replica.mag").read_text().split()
+    for index, r in enumerate(arrays):
+        magic("load array%d -silent\nbox 0 0 0 0\nmagic::gencell sky130::sky130_fd_pr__%s r0 "
+              "w %g l %g nf %d\nsave array%d\nwriteall force"
+              % (index, r["model"], r["w"], r["l"], r["m"] // 2, index), "array%d" % index)
+        words = (OUT / ("array%d.mag" % index)).read_text().split()
         cell = words[words.index("use") + 1]
         layers = layers_of(OUT / (cell + ".mag"))
         info = {"cell": cell, "box": extent([b for v in layers.values() for b in v]),
@@ -472,6 +520,9 @@ def main():
 
     def draw(element, layout, router, x):
         kind, item = element
+        if kind == "mos" and item["model"].startswith("res"):
+            info = library[(item["model"], item["w"], item["l"])]
+            return place_res(layout, router, info, dict(zip(("a", "b", "body"), item["nets"])), x)
         if kind == "mos":
             info = library[(item["model"], item["w"], item["l"])]
             return place_mos(layout, router, info, dict(zip("dgsb", item["nets"])), x) + u(0.4)
@@ -566,7 +617,10 @@ def main():
     for net in PORTS:
         router = next((r for _, r, _, _ in parts if net in r.track_of), None)
         if router is None:
-            print("port %s has no pin in the layout" % net)
+            # a port that no device of the schematic uses still gets its pin
+            x0 = -u(20.0) - len(layout.labels) * u(2.0)
+            layout.rect("metal3", x0, 0, x0 + u(1.0), u(1.0))
+            layout.labels.append(("metal3", (x0, 0, x0 + u(1.0), u(1.0)), net))
             continue
         router.label(router.bottom, net)
     layout.write(OUT / "hb_core.mag")
