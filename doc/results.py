@@ -105,14 +105,21 @@ def limit_text(spec):
     return f"{text} {unit}".strip()
 
 
-def table(spec_dir, limits, corner):
+def table(spec_dir, limits, corners):
+    """One line a row: its worst figure over the corners given, and where it was taken."""
+    corners = [corners] if isinstance(corners, str) else corners
     lines = ["| Row | Limit | Figure | Where | Status |", "|---|---|---|---|---|"]
     for name, spec in limits.items():
-        if corner not in spec.get("corners", [corner]):
+        own = [corner for corner in corners if corner in spec.get("corners", [corner])]
+        if not own:
             continue
-        points, missing = row_points(spec_dir, spec, corner)
+        points, missing = [], []
+        for corner in own:
+            found, lost = row_points(spec_dir, spec, corner)
+            points += found
+            missing += lost
         stretch = " (stretch)" if spec.get("stretch") else ""
-        if missing:
+        if missing or not points:
             lines.append(f"| {name} | {limit_text(spec)} | no value | {', '.join(missing[:3])} "
                          f"| not measured{stretch} |")
             continue
@@ -128,7 +135,8 @@ def main(argv=None):
     parser.add_argument("spec_dir", type=Path, help="build/signoff/henbias/spec of a signoff run")
     parser.add_argument("--limits", type=Path, action="append",
                         help="limits files (default: the locked limits and the project's own rows)")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", action="append",
+                        help="corners to take the worst over, once each (default: tt)")
     arguments = parser.parse_args(argv)
     paths = arguments.limits or [Path("signoff/henbias.limits.toml"), Path("signoff/henbias.toml")]
     try:
@@ -137,7 +145,7 @@ def main(argv=None):
         limits = {}
         for path in paths:
             limits.update(read_limits(path))
-        print(table(arguments.spec_dir, limits, arguments.corner))
+        print(table(arguments.spec_dir, limits, arguments.corner or ["tt"]))
     except (OSError, ResultsError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

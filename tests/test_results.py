@@ -115,3 +115,18 @@ def test_missing_limits_fail(run, tmp_path):
 def test_whole_table_prints(run, capsys):
     assert results.main([str(run), "--limits", str(CASES / "limits_small.toml")]) == 0
     assert "| wake_time | at most 10 us | 8.2 us | tt | met |" in capsys.readouterr().out
+
+
+def test_worst_over_corners_names_its_corner(run):
+    table = results.table(run, LIMITS, ["tt", "ss_cold"])
+    line = next(l for l in table.splitlines() if l.startswith("| reg_pm "))
+    assert "| 40 deg | ss_cold_iload_1n | missed |" in line
+    table = results.table(run, LIMITS, ["ss_cold", "tt"])
+    line = next(l for l in table.splitlines() if l.startswith("| wake_time "))
+    assert "| 12.5 us | ss_cold | missed |" in line
+
+
+def test_value_missing_at_one_corner_is_said(run):
+    table = results.table(run, LIMITS, ["tt", "ss_cold"])
+    line = next(l for l in table.splitlines() if l.startswith("| mismatch_cv "))
+    assert "| no value | ss_cold_code_64_sample_1" in line and "not measured" in line
