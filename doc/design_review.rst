@@ -165,3 +165,145 @@ on the schematic from the signoff run named in the README, unless another run is
      - Every bench runs with gmin = 1e-15; device resized.
      - signoff configuration; device runs in the design notes
      - Every bench at gmin = 1e-15; hb_outn off current 1.20 nA at 27 C.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists and from its wake and supply-ramp
+waveforms (C1 to C11), and the rebuilt buffer plan was read twice more (R17 to R26). The
+results below are from the signoff run named in the README, schematic, unless a block run
+in the design notes is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 14 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - The cascode carried only the replica's current, so the loop crossed at 56 kHz at
+       code 1024 and the wake took 20 us.
+     - blocks wake_time
+     - Cascode gate driven by a gain of about 5 on VDREF − d.
+     - buf_ac, own row buf_ugf_1024; wake
+     - See the README table (buf_ugf_1024, wake_time).
+   * - C2
+     - d rose to 1.25 V during boost and crept back at the code current.
+     - blocks wake_time
+     - d held by the driven cascode from the release on.
+     - wake prints d_excursion_mv
+     - 81 mV at tt after the second buffer round (wake, `signoff sim`).
+   * - C3
+     - On a supply ramp boost ran before the splitter carried Im, and the output was 92% low.
+     - blocks startup_ramp
+     - Power-on hold SLEEP in hb_master, released only with VDD above its threshold and Im
+       flowing.
+     - startup at every corner, SSEN 1 and 0
+     - See the README table (startup_ramp, startup_ssen_off).
+   * - C4
+     - No bench found an operating point at ss_cold.
+     - blocks every row at ss_cold
+     - Floating nodes under PD removed in hb_ref and the splitter.
+     - every bench at ss_cold
+     - Still open: the whole generator needs ngspice's transient operating point at
+       ss_cold. Listed.
+   * - C5
+     - The buffer had several DC equilibria.
+     - blocks accuracy, ssen_code1, mismatch_cv
+     - Servo sign that leaves one DC solution; servo weaker than the replica.
+     - own row wake_op
+     - See the README table (wake_op, accuracy).
+   * - C6
+     - Code switches had 0.06 V of overdrive at ss_cold against 0.3 V.
+     - risks accuracy
+     - Not fixed; four structures tried (design notes).
+     - split_dc block runs
+     - Still −0.10 to −0.26 V of overdrive. Listed.
+   * - C7
+     - With SSEN at 0, x fell below its window.
+     - blocks the unshifted mode
+     - Not fixed: the level shift has no range for VBIAS 0.3 V lower.
+     - own rows function_ssen_off, startup_ssen_off
+     - See the README table. Listed.
+   * - C8
+     - 59.8 nA under PD at ff_hot.
+     - stretch supply_pd
+     - 0.15 um inverter in the core's bias section lengthened; ref and reg 51 pA.
+     - wake prints idd_pd_na
+     - See the README table (supply_pd).
+   * - C9
+     - hb_reg and hb_master were scripts; the sequencing was spread over three cells.
+     - minor
+     - Both hand-written; the master's wake sequence (SLEEP, boost, raise timers) is one
+       section.
+     - read
+     - Done. READY stays in hb_reg, because it compares VSN with vnref.
+   * - C10
+     - A change of SSEN while awake left the output wrong for over 30 us.
+     - blocks the unshifted mode while awake
+     - SSEN sampled at wake: a fall while awake is ignored until the next PD.
+     - own bench ssen_change, own row ssen_awake
+     - See the README table (ssen_awake). A rise of SSEN while awake takes effect at once
+       and needs a new PD cycle; the README says so.
+   * - C11
+     - A code step across the major carry kicked the output to +2.7 uA.
+     - risks the user's circuit
+     - Open code-switched units leave their bottom plate floating, so closing them puts
+       no charge on x.
+     - own bench code_step
+     - See the README (code_step figures).
+   * - R17
+     - The boosted loop could ring through the boost.
+     - risks wake_time
+     - Top-code capacitance switched in during boost.
+     - buf_ac held in boost, own row buf_pm_boost
+     - See the README table (buf_pm_boost).
+   * - R18
+     - Units sized for the lowest code of their range left the top code short of margin.
+     - risks buf_pm
+     - Units on CODE11 to CODE13 sized for the top code of their range.
+     - buf_ac at codes 2047, 4095, 8191, 16383
+     - Codes 2047 to 8191 were not run.
+   * - R19
+     - A follower with its body on VSS lacks headroom at ss_cold, code 16383.
+     - risks accuracy at ss_cold
+     - Follower in deep n-well with its body on its source.
+     - accuracy at ss_cold
+     - Smallest VDD − x 0.16 V at ss_cold, code 16383 (buf_ac block run).
+   * - R20, R25
+     - Measured VBIAS spans are twice the estimates, and a unity path cannot keep x in its
+       window.
+     - blocks accuracy at ff_hot
+     - d held by the driven cascode; x kept in its window by the slow servo.
+     - accuracy prints d − VDREF
+     - d − VDREF +9.7 mV at ff_hot, code 16 (buf_ac block run); x 0.103 V above VDREF there.
+   * - R21
+     - A power-on hold applied to the master would stop Im.
+     - blocks startup_ramp
+     - SLEEP never reaches the master's gate lines or start-up branch.
+     - master_ramp block runs
+     - Im within 0.6% when SLEEP falls at tt and ss_cold, −10.4% at ff_hot.
+   * - R22, R23
+     - The end of boost kicks the summing node, and a current-switched follower drops its
+       pole.
+     - blocks wake_time
+     - Follower width switched at constant current; a small capacitor returns the charge
+       through the replica's gate-drain overlap.
+     - wake prints boost_error_pct; own row boost_error
+     - Still open: VBIAS needs about 2 us to fall after boost. Listed.
+   * - R24
+     - A servo on d leaves a tail.
+     - blocks wake_op
+     - The servo acts on x, behind the cascode.
+     - own row wake_op
+     - See the README table (wake_op).
+   * - R26
+     - The wake budget allowed too long a boost.
+     - risks wake_time
+     - Boost about 1 us, 1.30 us at ss_cold (master block run).
+     - wake prints boost_us
+     - See the README table.

@@ -14,11 +14,13 @@ within microseconds.
    |  Widlar PTAT Im,   R-2R ladder, code switches,        |
    |  start-up, timer   OUT mirror, boost join             v
    |                                   +------------------------------------------+
-   | im_p, im_n, boost, raise          | hb_core                                  |
+   | im_p, im_n, boost, raise,         | hb_core (drawn)                          |
+   | sleep                             |                                          |
    +---------------------------------->|  hb_ref --vnref--> hb_reg --> VSN (MIM)  |--VSN
                     <------ ready -----|                     |                    |
-                                       |  hb_buf: cascode at VDREF, replica,      |--VBIAS--> hb_outn
-                                       |          servo level shift, follower     |<--VDREF   (drain 0.9 V)
+                                       |  hb_buf: replica, cascode driven by a    |--VBIAS--> hb_outn
+                                       |  gain of 5 on VDREF - d, servo level     |<--VDREF   (drain 0.9 V)
+                                       |  shift, width-switched follower          |
                                        +------------------------------------------+
 ```
 
@@ -40,14 +42,24 @@ Digital inputs are CMOS levels from VDD.
 
 | Cell | File | Contents |
 |---|---|---|
-| hb_master | cells/hb_master.spice, typed out by cells/hb_master.py | Widlar PTAT Im with res_high_po, start-up, power-down, boost timer |
+| hb_master | cells/hb_master.spice | Widlar PTAT Im with res_high_po, start-up, power-down, and the wake sequence: power-on hold (SLEEP), boost timer, raise timer |
 | hb_splitter | cells/hb_splitter.spice, typed out by cells/hb_splitter.py | 14-bit MOS R-2R ladder, lvt code switches, OUT mirror, boost join with taper |
 | hb_ref | cells/hb_ref.spice | split-gate reference vnref |
-| hb_reg | cells/hb_reg.spice, typed out by cells/hb_reg.py | 5T OTA, shunt, holdup, MIM Miller and rail capacitors, latched READY |
-| hb_buf | cells/hb_buf.spice | cascode at VDREF, replica, servo level shift, follower, presets and clamp |
-| hb_core | cells/hb_core.spice | hb_ref, hb_reg and hb_buf with the core's bias lines; the block to be drawn |
+| hb_reg | cells/hb_reg.spice | 5T OTA with a common-centroid input quad, shunt, holdup, MIM Miller and rail units, latched READY, SSEN sampled at wake |
+| hb_buf | cells/hb_buf.spice | replica, driven cascode at VDREF, servo level shift, width-switched follower, presets and clamp |
+| hb_core | cells/hb_core.spice, drawn by layout/hb_core.py | hb_ref, hb_reg and hb_buf with the core's bias lines |
 | hb_outn | cells/hb_outn.spice | the output device, 620 fingers of 5 um by 0.15 um |
 | henbias | cells/henbias.spice | top level |
+
+The wake runs in this order. PD falls (or, on a supply ramp with PD low, VDD passes about
+1.5 V), the master starts, and SLEEP falls once Im flows. SLEEP releases the splitter and the
+core, the regulator charges VSN with a raised holdup, and READY rises when VSN is within
+25 mV of vnref. READY releases VBIAS and starts BOOST, about 1 us (1.3 us at ss_cold), during
+which the splitter delivers about Im. RAISE keeps the OTA tail raised for about 1 us after
+BOOST.
+
+SSEN is sampled at wake. A change from 1 to 0 while awake is ignored until the next PD; a
+change from 0 to 1 takes effect at once, and the output then needs a new PD cycle.
 
 ## Results
 
@@ -103,9 +115,10 @@ Makefile where missing.
 | Command | What it does |
 |---|---|
 | `make` | installs what is missing and runs the wake bench at tt, printing its figures |
-| `make test` | what CI runs: the pytest tests, the pending list, and `signoff run signoff/henbias.toml` on every configuration, failing on SIGNOFF FAIL or ERROR |
+| `make layout` | draws hb_core into build/layout/hb_core.gds with Magic's device generators |
+| `make test` | what CI runs: the pytest tests, the pending list, and `signoff run` on signoff/henbias.toml and signoff/hb_core.toml, failing on SIGNOFF FAIL or ERROR |
 | `make sim BENCH=accuracy CORNER=ss_cold` | one bench at one corner; an unknown bench or corner stops with an error |
-| `python3 doc/results.py build/signoff/henbias/spec` | the results table above, from the run logs of the last signoff run |
+| `python3 doc/results.py build/signoff/henbias/spec --corner tt --corner ss_cold --corner ff_hot` | the results table above, from the run logs of the last signoff run |
 
 Benches are plain ngspice decks in benches/, one for each bench of the configuration, with
 shared stimulus in benches/drive.inc. Every run uses gmin = 1e-15 and gear integration
