@@ -240,6 +240,34 @@ MIM units above 30 um
   The kit's MIM generator draws at most 30 um a side, and the first rebuilt buffer had 34 and
   50 um capacitors. They are written as two 24 um and four 25 um units.
 
+Drawn core
+----------
+
+layout/hb_core.py draws hb_core from its schematic netlist with Magic's device generators:
+each transistor finger a generated device with its own guard ring, in rows of at most
+420 um; bodies other than VSS and VDD in deep n-well islands, one per body net; metal2
+straps from every pin to its net's metal3 track in a channel above each row, tracks packed
+by the left-edge rule, and metal4 spines joining a net's tracks in different channels. The
+replica and the follower-gate stack, 620 fingers each, are two rows of shared fingers with
+the drain bus between them and source buses outside. The OTA input pair stands as A B B A,
+and the regulator's four Miller units form the middle column of its MIM array between the
+rail units, with a ring of dummy units whose plates are both on VSS. `signoff run
+signoff/hb_core.toml` on this layout: Magic and KLayout DRC clean, LVS matched, bounding box
+0.94 mm2. The replica has no dummy fingers at its ends yet, and the layout is not compact.
+
+core_reg_ac on the extracted core (same run): phase margin 62.2 and 80.5 deg at tt (1 nA,
+10 uA), 60.2 and 79.4 deg at ff_hot. At ss_cold the bench found no operating point (VSN at
+1.5 V after ngspice's transient fallback), so core_reg_pm is listed.
+
+A whole signoff run of the generator with the extracted core (stopped before its end,
+logs read with doc/results.py) was not trustworthy: the operating points of the DC benches
+came up with READY low (reg_load at tt: VSN at 1.73 V, READY 0 V), so the nodeset on READY
+no longer sets the wake latch through the extracted netlist, and the wake bench's woken
+operating point disagreed with its transient by orders of magnitude. The wake transient
+itself at tt took 20 us (READY 3.4 us after PD, settling 15.5 us after boost, against
+1.23 us and 6.5 us on the schematic). The generator's benches therefore still simulate the
+schematic core, and the extracted rows are listed.
+
 Attempts at missed limits
 -------------------------
 

@@ -111,6 +111,9 @@ def table(spec_dir, limits, corners):
     lines = ["| Row | Limit | Figure | Where | Status |", "|---|---|---|---|---|"]
     for name, spec in limits.items():
         own = [corner for corner in corners if corner in spec.get("corners", [corner])]
+        if spec.get("samples"):
+            # mismatch samples are run at the typical corner only
+            own = [corner for corner in own if corner == "tt"]
         if not own:
             continue
         points, missing = [], []

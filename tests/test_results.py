@@ -127,6 +127,12 @@ def test_worst_over_corners_names_its_corner(run):
 
 
 def test_value_missing_at_one_corner_is_said(run):
+    table = results.table(run, LIMITS, ["ss_cold", "tt"])
+    line = next(l for l in table.splitlines() if l.startswith("| ssen_code1 "))
+    assert "| no value |" in line and "tt_temp_27" in line and "not measured" in line
+
+
+def test_mismatch_samples_are_read_at_tt_only(run):
     table = results.table(run, LIMITS, ["tt", "ss_cold"])
     line = next(l for l in table.splitlines() if l.startswith("| mismatch_cv "))
-    assert "| no value | ss_cold_code_64_sample_1" in line and "not measured" in line
+    assert "| 0.08165 | tt_code_64 | met |" in line

@@ -63,41 +63,54 @@ change from 0 to 1 takes effect at once, and the output then needs a new PD cycl
 
 ## Results
 
-Every figure below is from the schematic (no drawn or extracted layout yet) at the typical
-corner tt, 1.8 V, 27 C, from one run of all nine benches, `signoff sim signoff/henbias.toml
-wake startup reg_ac reg_load reg_step buf_ac accuracy ssen reg_release --corner tt`, on the
-netlists and benches of commit 1e42b8b; the benches are unchanged since, and so are the
-netlists but for m=1 and mult=1 now written on every device of hb_reg; wake, reg_ac and
-reg_release rerun at tt after that change gave the same figures. The table was typed out
-from that run's logs by `python3 doc/results.py`. Where a row is taken at several points,
-the figure is the one nearest its limit, and the column Where names its point; mismatch_cv
-is the spread of 30 Monte Carlo samples. The last rows are the project's own, from the
-second review of the plan. The other corners have not been judged in this table: at ss_cold
-no bench converges yet, and at ff_hot the buffer falls into a false state at codes 16 to
-4096 (see doc/notes.rst).
+Every figure in the table is from the schematic, from one whole run, `signoff run
+signoff/henbias.toml`, on the cells of the commit that added this table; the table was typed
+out from that run's logs by `python3 doc/results.py build/signoff/henbias/spec --corner tt
+--corner ss_cold --corner ff_hot`. Each row gives its worst figure over the three corners
+and the run folder it came from; mismatch_cv is the spread of 30 Monte Carlo samples at tt.
+"no value" means at least one of the row's runs printed nothing, which at ss_cold is the
+rule: the whole generator still needs ngspice's transient operating point there. The drawn
+core is judged in its own run, `signoff run signoff/hb_core.toml`: DRC clean, LVS matched,
+and core_reg_pm 60.2 deg at ff_hot and 62.2 deg at tt on the extracted netlist, with no
+operating point at ss_cold. The generator's benches do not simulate the extracted core yet
+(doc/notes.rst, Drawn core).
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | -15 to 15 % | -0.3637 % | tt | met |
-| function | -15 to 15 % | -0.3637 % | tt | met |
-| wake_time | at most 10 us | 20 us | tt | missed |
-| startup_ramp | -15 to 15 % | -92.46 % | tt | missed |
-| reg_pm | at least 50 deg | 68.36 deg | tt_iload_1n | met |
-| reg_load | -3 to 3 mV | 0.82 mV | tt | met |
-| reg_step | at most 5 us | 1.538 us | tt | met |
-| buf_pm | at least 45 deg | 57.11 deg | tt_code_16 | met |
-| accuracy | -15 to 15 % | -3.76 % | tt_code_8191 | met |
-| ssen_code1 | 0.5 to 2 | 273.8 | tt_temp_0 | missed |
-| ssen_below_off | at least 10 | 19.39 | tt_temp_27 | met |
-| mismatch_cv | at most 0.1 | 0.06775 | tt_code_64 | met |
-| supply_active | at most 20 uA | 10.18 uA | tt | met |
-| model_wake | -20 to 20 % | no value | tt | not measured |
-| model_accuracy | at most 15 % | no value | tt | not measured |
-| ssen_code1_hot | 0.5 to 2 | 5.131 | tt_temp_70 | missed (stretch) |
-| supply_pd | at most 20 nA | 0.7127 nA | tt | met (stretch) |
-| function_ssen_off | -15 to 15 % | 43.11 % | tt_ssen_0 | missed |
-| startup_ssen_off | -15 to 15 % | -72.9 % | tt_ssen_0 | missed |
-| ready_held | at least 0.9 | 1 | tt | met |
+| function_tt | -15 to 15 % | -1.716 % | tt | met |
+| function | -15 to 15 % | -2.854 % | ff_hot | met |
+| wake_time | at most 10 us | 14.91 us | ss_cold | missed |
+| startup_ramp | -15 to 15 % | -2.469 % | ff_hot | met |
+| reg_pm | at least 50 deg | 59.53 deg | ff_hot_iload_1n | met |
+| reg_load | -3 to 3 mV | 0.8642 mV | ss_cold | met |
+| reg_step | at most 5 us | 2.192 us | ss_cold | met |
+| buf_pm | at least 45 deg | 43.05 deg | ss_cold_code_16 | missed |
+| accuracy | -15 to 15 % | 7.095 % | ss_cold_code_16 | met |
+| ssen_code1 | 0.5 to 2 | 287.8 | ss_cold_temp_27 | missed |
+| ssen_below_off | at least 10 | 0.1002 | tt_temp_27 | missed |
+| mismatch_cv | at most 0.1 | 0.362 | tt_code_64 | missed |
+| supply_active | at most 20 uA | 12.79 uA | tt | met |
+| model_wake | -20 to 20 % | no value | tt, ss_cold, ff_hot | not measured |
+| model_accuracy | at most 15 % | no value | tt, ss_cold, ff_hot | not measured |
+| ssen_code1_hot | 0.5 to 2 | 5.772 | ss_cold_temp_70 | missed (stretch) |
+| supply_pd | at most 20 nA | 10.31 nA | ff_hot | met (stretch) |
+| function_ssen_off | -15 to 15 % | 39.37 % | ff_hot_ssen_0 | missed |
+| startup_ssen_off | -15 to 15 % | 64.13 % | ff_hot_ssen_0 | missed |
+| ready_held | at least 0.9 | 1 | ff_hot | met |
+| buf_ugf_1024 | at least 100 kHz | 108.6 kHz | ss_cold_code_1024 | met |
+| buf_pm_boost | at least 45 deg | 46.66 deg | ff_hot_boost_1_code_1024 | met |
+| boost_error | -20 to 20 % | 387 % | tt | missed |
+| wake_op | -1 to 1 % | -0.7145 % | ss_cold | met |
+| ssen_awake | at most 1 % | 4.886e-05 % | tt | met |
+
+Operating points that needed ngspice's transient fallback in that run, so their figures
+do not show the circuit's DC state: wake at ss_cold (SSEN 1 and 0), ssen at tt 0 and 27 C,
+ss_cold 0 and 27 C and ff_hot 0 C, and one of the 30 mismatch samples.
+
+A code step from 1024 to 1023 while awake (code_step bench, `signoff sim` at tt, schematic)
+moves the output by at most 11.8% of its final value, and it is back within 0.5% after
+4.8 us. A change of SSEN from 1 to 0 and back while awake (ssen_change) leaves the output
+within 0.0001%.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in
 signoff/pending, which `make test` prints. doc/design_review.rst tracks the findings of the
