@@ -268,6 +268,32 @@ itself at tt took 20 us (READY 3.4 us after PD, settling 15.5 us after boost, ag
 1.23 us and 6.5 us on the schematic). The generator's benches therefore still simulate the
 schematic core, and the extracted rows are listed.
 
+Crossing runs
+-------------
+
+Each block's shortest block deck was run once at the crossings of the specification's
+ranges: ss at 1.62 V and 0 C (ss_cold itself), ff at 1.62 V and 70 C (ff_low), ss with res
+and cap low (ss_rclow), and ff with res and cap high (ff_rchigh), schematic.
+
+=========  ==================  ==========================================================
+Block      Deck                Result
+=========  ==================  ==========================================================
+hb_reg     reg_ac              Margin 65.2 to 68.7 deg, OTA gain at least 36.2 dB, VSN
+                               change at most 1.15 mV at every crossing; nothing stopped.
+hb_master  master_wake         BOOST 0.65 us (ff_low) to 1.33 us (ff_rchigh), SLEEP 0.49 to
+                               0.86 us after PD; nothing stopped.
+hb_buf     none                Not run at the crossings.
+splitter   none                Not run at the crossings.
+=========  ==================  ==========================================================
+
+Run times
+---------
+
+The whole schematic run `signoff run signoff/henbias.toml` at three corners took about
+10 minutes of wall time on 8 cores; `signoff run signoff/hb_core.toml`, with Magic and
+KLayout DRC, LVS, extraction and six core_reg_ac runs on the extracted core, about 8
+minutes. The CPU time of each bench at each corner was not recorded this round.
+
 Attempts at missed limits
 -------------------------
 
