@@ -292,7 +292,9 @@ Run times
 The whole schematic run `signoff run signoff/henbias.toml` at three corners took about
 10 minutes of wall time on 8 cores; `signoff run signoff/hb_core.toml`, with Magic and
 KLayout DRC, LVS, extraction and six core_reg_ac runs on the extracted core, about 8
-minutes. The CPU time of each bench at each corner was not recorded this round.
+minutes. The CPU time of each bench at each corner was not recorded this round. The whole of
+`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, took 10 minutes
+and ended in SIGNOFF OPEN for both configurations.
 
 Attempts at missed limits
 -------------------------
