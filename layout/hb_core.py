@@ -205,7 +205,11 @@ class Router:
     def strap(self, net, x, y, layer="metal2"):
         self.columns.append((net, x, y, layer))
 
+    def track_at(self, net):
+        return self.bottom + u(0.6) + self.track_of[net] * u(TRACK)
+
     def tracks(self, bottom):
+        self.bottom = bottom
         spans = defaultdict(list)
         for net, x, _, _ in self.columns:
             spans[net].append(x)
@@ -221,22 +225,22 @@ class Router:
                 index = len(ends)
                 ends.append(high)
             self.track_of[net] = index
-            y = bottom + u(0.6) + index * u(TRACK)
+            y = self.track_at(net)
             self.layout.rect("metal3", low - u(0.3), y - 48, high + u(0.3), y + 48)
         self.top = bottom + u(0.6) + len(ends) * u(TRACK)
         return self.top
 
-    def finish(self, bottom):
+    def finish(self):
         for net, x, y, layer in self.columns:
             if layer == "spine":
                 continue
-            track = bottom + u(0.6) + self.track_of[net] * u(TRACK)
+            track = self.track_at(net)
             width = 20 if layer == "metal2" else 30
             self.layout.rect(layer, x - width, min(y, track), x + width, max(y, track))
             self.layout.via("via2" if layer == "metal2" else "via3", x, track)
 
-    def label(self, bottom, net):
-        track = bottom + u(0.6) + self.track_of[net] * u(TRACK)
+    def label(self, net):
+        track = self.track_at(net)
         x = min(x for n, x, _, layer in self.columns if n == net and layer != "spine")
         self.layout.labels.append(("metal3", (x - u(0.3), track - 48, x - u(0.3) + 60, track + 48), net))
 
@@ -591,9 +595,8 @@ def main():
             if net in spine:
                 router.columns.append((net, spine[net], None, "spine"))
         top = router.tracks(bottom)
-        for net, row in router.track_of.items():
-            track_y[net].append(bottom + u(0.6) + row * u(TRACK))
-        router.bottom = bottom
+        for net in router.track_of:
+            track_y[net].append(router.track_at(net))
         y = top + u(2.0)
 
     # MIM arrays, then the straps of every channel
@@ -601,12 +604,9 @@ def main():
     shift = y + u(0.5)
     last.columns = [(n, cx, cy + shift if layer == "metal4" and cy is not None else cy, layer)
                     for n, cx, cy, layer in last.columns]
-    mim_shifted = Layout()
-    mim_shifted.merge(mim, shift)
-    layout.paint.update({k: layout.paint[k] + v for k, v in mim_shifted.paint.items()})
-    layout.uses += mim_shifted.uses
+    layout.merge(mim, shift)
     for _, router, _, _ in parts:
-        router.finish(router.bottom)
+        router.finish()
     for net, x in spine.items():
         ys = track_y[net]
         layout.rect("metal4", x - 30, min(ys) - 48, x + 30, max(ys) + 48)
@@ -622,7 +622,7 @@ def main():
             layout.rect("metal3", x0, 0, x0 + u(1.0), u(1.0))
             layout.labels.append(("metal3", (x0, 0, x0 + u(1.0), u(1.0)), net))
             continue
-        router.label(router.bottom, net)
+        router.label(net)
     layout.write(OUT / "hb_core.mag")
     report = magic("load hb_core\nselect top cell\ndrc catchup\ndrc check\n"
                    "puts \"DRC_COUNT [drc list count total]\"\n"
