@@ -7,7 +7,9 @@ and the buffer as changed by their fixes was read once more (R1 to R16). A secon
 the plan and the specification gave three more cases (S1 to S3). Nothing was simulated in
 either review. The first circuits added one finding of their own (P1). The table gives each
 failing case, its severity, the fix, the test or run that covers it, and its result at tt
-on the schematic from the signoff run named in the README, unless another run is named.
+on the schematic from the run of all nine benches at tt on the first circuit (commit
+1e42b8b), unless another run is named. The first circuit's buffer has since been rebuilt;
+the second table gives the current results.
 
 .. list-table::
    :header-rows: 1

@@ -36,7 +36,7 @@ by a factor of exp(1.15) per volt of drain voltage between 0.8 and 1.0 V, about 
 100 mV, which is why the replica drain is held at VDREF.
 
 Node capacitances of the whole generator at tt, code 1024, from the accuracy bench in the
-tt run of all nine benches named in the README (schematic, AC current probe at 100 MHz):
+tt run of all nine benches on the first circuit (commit 1e42b8b) (schematic, AC current probe at 100 MHz):
 VBIAS 6.6 pF (2 pF of wiring load and two gates), VSN 9.0 pF, x 3.2 pF, d 3.1 pF.
 
 Bench times at tt
@@ -197,7 +197,8 @@ Unshifted mode (open, function_ssen_off and startup_ssen_off)
   With SSEN at 0 after a supply ramp at tt, d settles 138 mV below VDREF, x sits at d with
   the cascode in triode, and the gain stage's output is pinned at VDD: the level shift
   cannot hold x in its window when VBIAS drops by about 0.3 V. Output +19.6% at tt and
-  +64% at ff_hot (startup, block of runs on the rebuilt buffer before its second round).
+  +64% at ff_hot (`signoff sim` startup, schematic, first rebuilt buffer). The whole run
+named in the README gives +39.4% after wake and +64.1% after a ramp at ff_hot.
   Listed.
 
 Supply ramp (C3)
@@ -396,7 +397,8 @@ Unshifted mode (open, function_ssen_off and startup_ssen_off)
   With SSEN at 0 after a supply ramp at tt, d settles 138 mV below VDREF, x sits at d with
   the cascode in triode, and the gain stage's output is pinned at VDD: the level shift
   cannot hold x in its window when VBIAS drops by about 0.3 V. Output +19.6% at tt and
-  +64% at ff_hot (startup, block of runs on the rebuilt buffer before its second round).
+  +64% at ff_hot (`signoff sim` startup, schematic, first rebuilt buffer). The whole run
+named in the README gives +39.4% after wake and +64.1% after a ramp at ff_hot.
   Listed.
 
 Supply ramp (C3)
