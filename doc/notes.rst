@@ -70,7 +70,7 @@ Design failures
 
 Each entry says what a run showed, its cause, and its fix, or that it is still open and on
 the pending list. All runs are of the schematic. Figures at tt are from the run of all nine
-benches named in the README unless another run is named; block runs were made outside CI
+benches on the first circuit (commit 1e42b8b) unless another run is named; block runs were made outside CI
 on the first cuts and their decks were not kept.
 
 Off current read at the default gmin
@@ -326,141 +326,7 @@ ss_cold                       2. Op-only decks with blocks removed locate the re
 accuracy (C6)       4         Four splitter structures (design failures above); the last
                               meets overdrive and the split copy at tt and ff_hot and fails
                               at ss_cold. Not merged.
-==================  ========  ==============================================================
-
-Splitter at ss_cold (open, accuracy)
-  A block run of the splitter at ss_cold gave 0.06 V of overdrive on the code switches
-  against the 0.3 V planned, code 16 at +9.2%, the master's split copy 2.5% low, and a
-  timer current of 0.375 uA against the 0.13 uA planned. Listed under accuracy.
-
-Regulator Miller capacitor (open, reg_pm and wake_time)
-  With 2 pF of Miller capacitance the regulator's unity-gain frequency is 0.24 MHz at tt
-  (reg_ac), and in a block run of the regulator a change of SSEN from 0 to 1 overshot VSN
-  to 0.54 V. Listed.
-
-Window of x at the corners
-  The plan's main risk (R12) asks for accuracy at code 16 at ff_hot and at code 8192 at
-  ss_cold, with x − VDREF, VDD − x and VDD − vg. Run of the whole generator,
-  `signoff sim signoff/henbias.toml accuracy --corner ff_hot`, on the cells of commit
-  1e42b8b:
-
-  ========  =====  =======  =========  =======  ========  =======
-  Corner    Code   Error    x − VDREF  VDD − x  VDD − vg  VBIAS
-  ========  =====  =======  =========  =======  ========  =======
-  ff_hot    16     −72.1%   1.052 V    0.028 V  0.877 V   0.069 V
-  ff_hot    8192   −2.2%    0.573 V    0.506 V  0.594 V   0.603 V
-  ========  =====  =======  =========  =======  ========  =======
-
-  At code 16 x is pinned at VDD, the false state above, so the window is not the cause
-  there. At ss_cold the whole generator did not converge, so there are no figures from it.
-  A block bench of the first-round buffer alone at ss_cold, code 8192 (outside CI, not kept)
-  gave x − VDREF 0.543 V, VDD − x 0.176 V and VDD − vg 0.199 V.
-
-Design failures of the rebuild
-------------------------------
-
-Block runs named here were made with the decks in benches/blocks/ under the corner headers
-that signoff writes, outside CI; whole-generator figures come from `signoff sim` or the
-signoff run named beside them. All are schematic unless they say extracted.
-
-Buffer, second pole at d (C1)
-  The cascode carried only the replica's current, so its pole sat at the replica's gm/C_d
-  and the loop crossed at 56 kHz at code 1024. Fixed: the cascode gate is driven from its
-  diode's level by a gain of about 5 on VDREF − d (an lvt pair at Im/2 into a 330 um
-  res_high_po), which lifts the pole to (1 + A) gm/C_d. buf_ac block runs: 134 kHz and
-  51 deg at tt, 129 kHz and 54.7 deg at ss_cold, 134 kHz and 46.5 deg at ff_hot, code 1024.
-  The plain cascode in the same block deck gave 180 kHz with 37 deg at tt.
-
-Buffer servo sign and false states (C5)
-  The old servo could hold x at VDD, because its ib/10 tail was overpowered by leakage at
-  70 C and its sign admitted a second state. A first rebuild with the other sign found latch
-  states in the operating point. Fixed: the sign that centres x is the one that leaves a
-  single DC solution, and the servo's transconductance stays well below the replica's.
-
-VSN loaded before READY
-  The first rebuilt buffer held VBIAS on VSN before READY while the follower sink pulled
-  VBIAS down, so about 4 uA left VSN while the regulator charged it and READY came 4.4 us
-  after PD (wake at tt). Fixed: VBIAS is only clamped weakly to VSS until READY; READY now
-  comes 1.2 us after PD and the wake at tt fell from 13.5 us to 9.75 us.
-
-Release overshoot
-  With VBIAS preset on VSN, VBIAS jumped to 0.9 V at READY, the output spiked to 10 uA and
-  VSN ran 110 mV past vnref. Fixed by the same change: VBIAS now rises to its boost level of
-  0.68 V without overshoot and the output peak is 4.2 uA (wake at tt).
-
-End of boost (open, boost_error and wake_time)
-  After BOOST falls VBIAS needs about 2 us to fall from 0.68 V to 0.57 V while x and the
-  follower gate stay flat, so the output is still 4.5 times its final value 0.5 us after
-  BOOST (boost_error +346% at tt). What holds VBIAS up has not been traced. Listed.
-
-Unshifted mode (open, function_ssen_off and startup_ssen_off)
-  With SSEN at 0 after a supply ramp at tt, d settles 138 mV below VDREF, x sits at d with
-  the cascode in triode, and the gain stage's output is pinned at VDD: the level shift
-  cannot hold x in its window when VBIAS drops by about 0.3 V. Output +19.6% at tt and
-  +64% at ff_hot (`signoff sim` startup, schematic, first rebuilt buffer). The whole run
-named in the README gives +39.4% after wake and +64.1% after a ramp at ff_hot.
-  Listed.
-
-Supply ramp (C3)
-  The power-on hold (SLEEP) in hb_master keeps the splitter and core in their power-down
-  state until VDD is above a threshold (1.48 V at tt, 1.56 V at ss_cold, 1.37 V at ff_hot,
-  slow ramp) and Im flows. With the rebuilt buffer, startup at SSEN 1 ends within 3% at all
-  three corners (−1.65%, −0.69%, −2.97% at tt, ss_cold, ff_hot; `signoff sim` startup on
-  the branch with the first rebuilt buffer, schematic). The ss_cold margin of the threshold
-  to 1.62 V is only 60 mV.
-
-Floating nodes under PD (C4)
-  hb_ref's series half-current devices and PD switch left nodes floating under PD, and ref
-  plus bias lines had no operating point at ss_cold. Fixed: one long pfet. The splitter's
-  ladder floated under PD too; fixed by turning it fully on with every node at VSS. The
-  whole generator still needs ngspice's transient operating point at ss_cold: op-only decks
-  with blocks removed converge only with master and bias lines alone, so the splitter under
-  SLEEP together with the master is where it stops. Not traced further. Listed.
-
-Splitter overdrive (open, C6)
-  The code switches still have −0.10 to −0.26 V of overdrive against 0.3 V, DUMP sits 0.22
-  to 0.57 V below OUT, and the master's split copy is 2.5% low because IM_SPL sits at 0.33 to
-  0.41 V against the master diode's 0.53 V (split_dc block runs). Four structures were tried;
-  the last (lvt pfet switches in a well per line, lvt cascodes on both lines with a DUMP
-  servo, a ladder replica setting IM_SPL) gave 0.79 V of overdrive, DUMP − OUT −11 mV and
-  the split copy +0.56% at tt, and similar at ff_hot, but failed at ss_cold, where the pfet
-  power-down cuts starve the cascodes. Not merged. Listed.
-
-SSEN while awake (C10)
-  A mode latch that holds SSEN both ways gave two awake operating points with SSEN at 1,
-  and the DC benches landed in either. hb_reg now samples SSEN at wake: a fall of SSEN while
-  awake is ignored until the next PD, a rise takes effect at once. ssen_change (1 to 0 to 1
-  while awake, tt) leaves the output within 0.07%.
-
-Power-down current at ff_hot (open, supply_pd stretch)
-  The whole generator drew 59.8 nA at ff_hot. A 0.15 um inverter in the core's bias section
-  drew 21 nA alone; it is now 0.5 um. Regulator and reference now draw 51 pA, master and
-  splitter 0.96 nA, the buffer 10 nA in its own block run. About 20 nA is not located.
-
-MIM units above 30 um
-  The kit's MIM generator draws at most 30 um a side, and the first rebuilt buffer had 34 and
-  50 um capacitors. They are written as two 24 um and four 25 um units.
-
-Attempts at missed limits
--------------------------
-
-The specification allows a row to stand unmet at a release only after analysis and three
-recorded attempts. The attempts recorded so far, each on the schematic:
-
-==================  ========  ==============================================================
-Row                 Attempts  What was tried and what it gave
-==================  ========  ==============================================================
-wake_time           1         Second cut of hb_buf (servo level shift, coupling and lead
-                              capacitors, presets only after PD): 20.0 us at tt, wake bench,
-                              commit 201648d. The first cut's figure was not recorded.
-startup_ramp        0         −92% at tt; not worked on yet.
-ssen_code1          0         274 at tt, 0 C; not worked on yet.
-function_ssen_off   1         READY set at once with SSEN at 0 (hb_reg): the output now
-                              wakes, +43% at tt.
-startup_ssen_off    1         The same change: −73% at tt after a supply ramp.
-every row at        0         No bench converges there; not worked on yet.
-ss_cold
-accuracy, buf_pm,   0         Buffer false state at ff_hot; not worked on yet.
-mismatch_cv at
-ff_hot
+buf_pm, boost_err,  1         The rebuilt buffer (design failures above); figures in the
+ssen rows,                    README run. Not worked on further yet.
+mismatch_cv
 ==================  ========  ==============================================================
