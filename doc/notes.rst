@@ -326,7 +326,7 @@ ss_cold                       2. Op-only decks with blocks removed locate the re
 accuracy (C6)       4         Four splitter structures (design failures above); the last
                               meets overdrive and the split copy at tt and ff_hot and fails
                               at ss_cold. Not merged.
-buf_pm, boost_err,  1         The rebuilt buffer (design failures above); figures in the
-ssen rows,                    README run. Not worked on further yet.
-mismatch_cv
+buf_pm,             1         The rebuilt buffer (design failures above); figures in the
+boost_error, ssen             README run. Not worked on further yet.
+rows, mismatch_cv
 ==================  ========  ==============================================================
