@@ -3,7 +3,7 @@
 
 * ladder, common gate vg, im pulled out at IM_SPL
 * every unit is its own instance so that each draws its own mismatch
-xleg13a m13 vg IM_SPL VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, w/l 1/4 keeps the msb legs in strong inversion
+xleg13a m13 vg IM_SPL VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg13b d13 vg m13 VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xser13 n12 vg IM_SPL VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg12a m12 vg n12 VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,35 +48,36 @@ xterma mt vg n0 VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1
 xtermb dt vg mt VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code switches
-xswo13 out CODE13 d13 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for overdrive with out near vdd - 0.8 v
-xswd13 dump cb13 d13 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo12 out CODE12 d12 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd12 dump cb12 d12 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo11 out CODE11 d11 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd11 dump cb11 d11 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo10 out CODE10 d10 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd10 dump cb10 d10 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo9 out CODE9 d9 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd9 dump cb9 d9 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo8 out CODE8 d8 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd8 dump cb8 d8 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo7 out CODE7 d7 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd7 dump cb7 d7 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo6 out CODE6 d6 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd6 dump cb6 d6 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo5 out CODE5 d5 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd5 dump cb5 d5 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo4 out CODE4 d4 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd4 dump cb4 d4 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo3 out CODE3 d3 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd3 dump cb3 d3 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo2 out CODE2 d2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd2 dump cb2 d2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo1 out CODE1 d1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd1 dump cb1 d1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswo0 out CODE0 d0 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswd0 dump cb0 d0 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswt dump VDD dt VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the leg drains
+* each line has its own n-well under its switches, so an on switch has no body effect
+xswo13 d13 cb13 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate at vss, 0.34 v overdrive at ss_cold with the lines at 0.84 v
+xswd13 d13 CODE13 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo12 d12 cb12 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd12 d12 CODE12 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo11 d11 cb11 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd11 d11 CODE11 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo10 d10 cb10 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd10 d10 CODE10 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo9 d9 cb9 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd9 d9 CODE9 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo8 d8 cb8 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd8 d8 CODE8 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo7 d7 cb7 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd7 d7 CODE7 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo6 d6 cb6 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd6 d6 CODE6 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo5 d5 cb5 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd5 d5 CODE5 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo4 d4 cb4 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd4 d4 CODE4 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo3 d3 cb3 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd3 d3 CODE3 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo2 d2 cb2 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd2 d2 CODE2 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo1 d1 cb1 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd1 d1 CODE1 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswo0 d0 cb0 out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswd0 d0 CODE0 dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt dt VSS dump dump sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the leg drains
 xicb13n cb13 CODE13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5 keeps leakage near 1 na at ff_hot under pd
 xicb13p cb13 CODE13 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xicb12n cb12 CODE12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,50 +107,105 @@ xicb1p cb1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad
 xicb0n cb0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xicb0p cb0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* line cascodes
+* both in deep n-well with the body on the source. out sits one cascode vgs below vgc, so it
+* falls as the out current rises, as the mirror gate og does, and the servo puts dump on out.
+* their gates go to vss under pd, which is the power-down cut of both lines.
+xcaso og vco out out sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion up to im
+xcasd dc vcd dump dump sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=1 m=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcasds dcs vcd dump dump sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2.5 nf=1 m=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ senses 1/17 of the dump current
+xdcsw dc BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the dump path during boost
+xdcsws dcs BOOST dg VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbleed dump nb VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ im/16 keeps the servo alive at the top codes
+xvcopass vco PD vgc VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvcooff vco PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * out mirror
-xpout out og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for 3% at code 64
-xpib IB og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpib2 IB2 og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the diode connection opens under pd, so that out can rest at vss
-xogn og pdb out VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xogp og PD out VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ not lvt, which leaks 17 na under pd at ff_hot
+* w/l of 1 keeps the diode saturated at code 16 at ff_hot (vsg 87 mv) and leaves og above the
+* lines at code 16383 at ss_cold
+xpout og og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpib IB og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpib2 IB2 og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xogoff og pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* dump load, off during boost so that the join carries all of dump into out
-xpdump dump dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xpout, so dump sits where out does
-xdgn dg diode dump VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdgp dg diodeb dump VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdgoff dg diode VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdion1 diode PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdion2 diode BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdiop1 diom PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdiop2 diode BOOST diom VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xidion diodeb diode VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xidiop diodeb diode VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* dump sense load
+xpdump dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so dg settles fast at 1/17 of the dump current
+xdgoff dg pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dump servo
+* the input pair is long, because a short pair reads the drain difference of its loads as about
+* 10 mv of offset
+xsva da out tail VSS sky130_fd_pr__nfet_01v8_lvt l=4 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsvb vcd dump tail VSS sky130_fd_pr__nfet_01v8_lvt l=4 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsla da da VDD VDD sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslb vcd da VDD VDD sky130_fd_pr__pfet_01v8 l=4 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvtail tail nb tailsw VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ im/16
+xsvon tailsw park tailsw2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsvonb tailsw2 boostb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcvcd vcd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf
+* vcd is parked on the lift resistor, near its level after boost at code 1024, through boost and
+* for about 1 us after pd falls, and is then handed to the servo. a servo slewing up from vss would
+* leave dump unheld, and the ladder would pass microamperes from out to dump.
+xvcdpark vcd park vcdp VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, to pass vg with its body on vdd
+xvcdparkb vcd boostb vcdp VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcdparkpd vcdp PD vr3 VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long against leakage under pd
+xvcdoff vcd PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkn park PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkp1 parkm PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkp2 park VSS parkm VDD sky130_fd_pr__pfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the hand-over
+xcpark park VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xtailoff tail PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* servo and bleed bias
+xnbo nb og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ w/l of 1/16 of xpout
+xnbd nb dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=2.125 nf=1 m=1 mult=1 ad=0.6162 as=0.6162 pd=4.83 ps=4.83
+xnbdio nb nb VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnboff nb PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up
+* the ladder, the lines and the replica can all rest at zero current, so vg is lifted until nb
+* carries current
+xstsense alive_b nb VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstload alive_b vg VDD VDD sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstoff alive_b pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xistn alive alive_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xistp alive alive_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstkick vg alive VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * join, tapered
-* jn falls through a starved pull-down, so the join opens over a few hundred ns after boost
-xjoin out jn dump VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries up to im
-xjnp jn boostb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xjnn jn boostb VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the taper
-xcjn jn VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+* jp rises through a starved pull-up, so the join opens over a few hundred ns after boost
+xjoin dump jp out out sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries up to im
+xjpn jp BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xjpp jp BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the taper
+xcjp jp VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
 xibstn boostb BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xibstp boostb BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xipdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xipdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gate bias
-* out and dump copies always sum to im/16, which sets vg on two stacked diodes
-xvgo vg og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1/16 of xpout
-xvgd vg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=16 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xvg1 vg vg vgm VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvg2 vgm vgm vgs VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvgcut vgs pdb VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the stack under pd, long against leakage at ff_hot
+* a replica of the ladder seen from IM_SPL (four half units) over an eighth of the master unit,
+* fed with (out + dump)/8, so IM_SPL sits at the master diode level. vgc, 0.1 to 0.2 v above vg,
+* sets the out line, because the ladder splits best with its leg drains about 0.2 v below vg.
+xvgo vgc og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ w/l of 1/8 of xpout
+xvgd vgc dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=4.25 nf=1 m=1 mult=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xrlift0 vgc vr1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrlift1 vr1 vr2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrlift2 vr2 vr3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrlift3 vr3 vr4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrlift4 vr4 vg VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrep0 vg vg r1 VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep1 r1 vg r2 VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep2 r2 vg r3 VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep3 r3 vg r4 VSS sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepm r4 r4 rs VSS sky130_fd_pr__nfet_01v8 l=2 w=2.13 nf=1 m=1 mult=1 ad=0.6177 as=0.6177 pd=4.84 ps=4.84 $ master unit l=2 w=16 at an eighth of its current, plus the bleed
+xvgcut rs pdb VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the replica under pd
 
 * power-down levels
 * under pd the ladder is turned fully on with every node at vss, because ladder nodes that hang
 * between off devices leave ss_cold without an operating point. vg then starts high at wake.
 xvgon vg pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvgcon vgc pdb VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 ximoff IM_SPL PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutoff out PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdumpoff dump PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

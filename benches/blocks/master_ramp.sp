@@ -1,5 +1,5 @@
 master plus splitter: 10 us supply ramp with pd low, code 1024
-.param code=1024
+.param code=1024 ib_v=1.3
 .csparam cscode={code}
 .include benches/drive.inc
 .include cells/hb_master.spice
