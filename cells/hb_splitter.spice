@@ -178,8 +178,9 @@ xvcopass vco PD vgc VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=
 xvcooff vco PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * out mirror
-* w/l of 1 keeps the diode saturated at code 16 at ff_hot (vsg 87 mv) and leaves og above the
-* lines at code 16383 at ss_cold
+* w/l of 1 is a compromise. at code 16 at ff_hot the diode has only 87 mv of vsg and reads
+* 6.5 % high, and a wider unit leaves it out of saturation; at code 16383 at ss_cold og sits
+* just above the out line, and a narrower unit pushes it below.
 xpout og og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpib IB og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpib2 IB2 og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -202,7 +203,7 @@ xcvcd vcd VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf
 * for about 1 us after pd falls vcd is parked on the lift resistor, near its working level, and
 * is then handed to the servo. a servo slewing up from vss would leave dump unheld, and the
 * ladder would pass microamperes from out to dump.
-xvcdpark vcd park vcdp VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, to pass vg with its body on vdd
+xvcdpark vcd park vcdp VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, to pass the lift level with its body on vdd
 xvcdparkpd vcdp PD vr3 VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long against leakage under pd
 xvcdoff vcd PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkn park PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -232,7 +233,7 @@ xipdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2
 
 * gate bias
 * a replica of the ladder seen from IM_SPL (four half units) over an eighth of the master unit,
-* fed with (out + dump)/8, so IM_SPL sits at the master diode level. vgc, 0.1 to 0.2 v above vg,
+* fed with (out + dump)/8, so IM_SPL sits at the master diode level. vgc, 0.06 to 0.2 v above vg,
 * sets the out line, because the ladder splits best with its leg drains about 0.2 v below vg.
 xvgo vgc og VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ w/l of 1/8 of xpout
 xvgd vgc dg VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=4.25 nf=1 m=1 mult=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
