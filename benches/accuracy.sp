@@ -42,6 +42,37 @@ echo "vbias_v = $&vbias_v"
 echo "vsn_v = $&vsn_v"
 echo "im_ua = $&im_ua"
 
+* smallest overdrive of the code switches that conduct ([vgs] of a pfet reads as vsg), and the
+* highest vsg of those that are off
+let on_min = 10
+let off_max = -10
+let code_left = floor(cscode + 0.5)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let bit = code_left - 2 * floor(code_left / 2)
+  let code_left = floor(code_left / 2)
+  let vsgo = @m.xdut.xsplit.xswo{$k}.msky130_fd_pr__pfet_01v8_lvt[vgs]
+  let vsgd = @m.xdut.xsplit.xswd{$k}.msky130_fd_pr__pfet_01v8_lvt[vgs]
+  let ovo = vsgo - abs(@m.xdut.xsplit.xswo{$k}.msky130_fd_pr__pfet_01v8_lvt[vth])
+  let ovd = vsgd - abs(@m.xdut.xsplit.xswd{$k}.msky130_fd_pr__pfet_01v8_lvt[vth])
+  if bit > 0.5
+    if ovo < on_min
+      let on_min = ovo
+    end
+    if vsgd > off_max
+      let off_max = vsgd
+    end
+  else
+    if ovd < on_min
+      let on_min = ovd
+    end
+    if vsgo > off_max
+      let off_max = vsgo
+    end
+  end
+end
+echo "switch_on_overdrive_min_v = $&on_min"
+echo "switch_off_vsg_max_v = $&off_max"
+
 alter @iprx[acmag] = 1
 ac lin 1 100e6 100e6
 let cap_x_pf = imag(1 / v(xdut.x)) / (2 * pi * 100e6) * 1e12

@@ -32,8 +32,10 @@ let dump_mv = 1000 * (v(xsplit.dump) - v(xsplit.out))
 * conduct, and the highest vsg of those that are off
 let on_min = 10
 let off_max = -10
+let code_left = floor(cscode + 0.5)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
-  let bit = floor(cscode / 2^$k) - 2 * floor(cscode / 2^($k + 1))
+  let bit = code_left - 2 * floor(code_left / 2)
+  let code_left = floor(code_left / 2)
   let vsgo = @m.xsplit.xswo{$k}.msky130_fd_pr__pfet_01v8_lvt[vgs]
   let vsgd = @m.xsplit.xswd{$k}.msky130_fd_pr__pfet_01v8_lvt[vgs]
   let ovo = vsgo - abs(@m.xsplit.xswo{$k}.msky130_fd_pr__pfet_01v8_lvt[vth])
