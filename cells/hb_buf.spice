@@ -29,8 +29,15 @@ xinv_late_n preset_late_b preset_late VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.
 xinv_late_p preset_late_b preset_late VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_preset_n preset_b preset VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_preset_p preset_b preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_fast_n1 fast_b hold fast_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_fast_n2 fast_mid pd_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_fast_p1 fast_b hold VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnand_fast_p2 fast_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_boost_n boost_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_boost_p boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_wide_n wide_on boost_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_wide_p wide_on boost_b VDD VDD sky130_fd_pr__pfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, so vbias rises to its boost level over about 200 ns and d is not kicked
+xwide_cap wide_on VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xnand_load_n1 load_all boost_b load_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnand_load_n2 load_mid hold_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnand_load_p1 load_all boost_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -57,7 +64,7 @@ xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcap_11 IB bottom_11 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 xcap_12 IB bottom_12 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2
 xcap_13 IB bottom_13 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
-xcancel IB boost_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ returns the charge that vbias pulls through the replica gate-drain overlap at the end of boost
+xcancel IB load_all sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ returns the charge that vbias pulls through the replica gate-drain overlap at the end of boost
 
 * unit switches
 * an open unit leaves its bottom plate floating on the leakage of its switch, so it closes
@@ -104,9 +111,9 @@ xservo_source servo_top VBN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 
 * sixteen times the width during boost raises its gate-source voltage by n vt ln 16 when boost
 * ends, as the replica needs, so neither the follower gate nor the summing node has to move
 xfollower follower_drain follower_gate VBIAS VBIAS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfollower_wide follower_drain follower_gate wide_source wide_source sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=120 mult=120 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfollower_wide VDD follower_gate wide_source wide_source sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=120 mult=120 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xfollower_switch follower_drain hold_slow VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwide_switch wide_source load_all VBIAS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the source, where opening it moves the gate far less than a drain switch swinging from vdd
+xwide_switch wide_source wide_on VBIAS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the source, where opening it moves the gate far less than a drain switch swinging from vdd
 xwide_keep wide_source VBN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the open source near vbias and gives it a dc level
 xfollower_sink VBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four im units
 xclamp VBIAS hold VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, until ready, so nothing returns into vsn while it charges
@@ -116,19 +123,33 @@ xclamp VBIAS hold VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=
 * gate from a stack on vsn at the boost densities, so the loop starts near its boost state. All
 * three are held until the follower has slowly lifted vbias, whose step would otherwise kick the
 * follower gate through the wide follower and d through the replica's gate-drain overlap
-xpreset_x_n IB preset x_top VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpreset_x_p IB preset_b x_top VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_x_n IB preset x_top VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpreset_x_p IB preset_b x_top VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtop_switch top_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_switch fast_feed fast_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_source x_top VBP top_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
-xtop_diode x_top x_top VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the cascode
+xtop_fast x_top VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven im more until ready, so the summing node and its units are up in time at ss_cold
+xtop_diode x_top x_top VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the cascode at im each
 xpreset_d_n d preset_late VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpreset_d_p d preset_late_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpreset_g_n follower_gate preset stack_top VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage onto the follower gate
-xpreset_g_p follower_gate preset_b stack_top VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_g_n follower_gate preset preset_out VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage onto the follower gate
+xpreset_g_p follower_gate preset_b preset_out VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstack_switch stack_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstack_source stack_top VBP stack_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
+xstack_fast stack_top VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's gate needs four im to charge before ready; the stack then settles from above
 xstack_follower stack_top stack_top stack_mid stack_mid sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower density in boost
 xstack_replica stack_mid stack_mid VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica density in boost
+
+* preset buffer
+* the follower gate carries several picofarads, which the stack's own im would take microseconds
+* to charge at ss_cold, so a follower amplifier at eight im copies the stack level onto it
+xpreset_plus preset_mirror stack_top preset_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreset_minus preset_out preset_out preset_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreset_load preset_mirror preset_mirror VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreset_copy preset_out preset_mirror VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreset_off preset_mirror preset VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_cut preset_tail preset preset_sink VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpreset_sink preset_sink VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down pulls
 xoff_x IB PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the summing node
@@ -138,5 +159,7 @@ xoff_gate follower_gate PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 m
 xoff_servo servo_tail PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_top x_top PD VDREF VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_stack stack_top PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_wide wide_source PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_preset preset_out PD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends hb_buf
