@@ -64,7 +64,7 @@ xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcap_11 IB bottom_11 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 xcap_12 IB bottom_12 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2
 xcap_13 IB bottom_13 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
-xcancel IB load_all sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ returns the charge that vbias pulls through the replica gate-drain overlap at the end of boost
+xcancel IB load_all sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ takes back the charge that the opened wide source pushes onto the follower gate when boost ends
 
 * unit switches
 * an open unit leaves its bottom plate floating on the leakage of its switch, so it closes
