@@ -16,9 +16,9 @@ xnor_preset_n1 preset PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 m
 xnor_preset_n2 preset ready_late VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor_preset_p1 preset_mid PD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xnor_preset_p2 preset ready_late preset_mid VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdelay_n ready_slow READY VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, with the capacitor below it holds the presets about 500 ns past ready
+xdelay_n ready_slow READY VSS VSS sky130_fd_pr__nfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, with the capacitor below it holds the presets about 250 ns past ready
 xdelay_p ready_slow READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay_cap ready_slow VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=2 mult=2
+xdelay_cap ready_slow VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=1 mult=1
 xdelay_inv_n ready_late ready_slow VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelay_inv_p ready_late ready_slow VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnor_late_n1 preset_late PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,8 +36,7 @@ xnand_fast_p2 fast_b pd_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 
 xinv_boost_n boost_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_boost_p boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv_wide_n wide_on boost_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_wide_p wide_on boost_b VDD VDD sky130_fd_pr__pfet_01v8 l=15 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, so vbias rises to its boost level over about 200 ns and d is not kicked
-xwide_cap wide_on VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xinv_wide_p wide_on boost_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnand_load_n1 load_all boost_b load_mid VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnand_load_n2 load_mid hold_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnand_load_p1 load_all boost_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -61,14 +60,24 @@ xreplica d VBFB VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 a
 
 * summing node capacitance
 xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcap_10 IB bottom_10 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ codes below 1024 only, where the replica's gate-drain zero sits closest to the crossing
 xcap_11 IB bottom_11 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 xcap_12 IB bottom_12 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2
 xcap_13 IB bottom_13 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
-xcancel IB load_all sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ takes back the charge that the opened wide source pushes onto the follower gate when boost ends
+xcancel IB load_all sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ takes back the charge that the opened wide source pushes onto the follower gate when boost ends
 
 * unit switches
 * an open unit leaves its bottom plate floating on the leakage of its switch, so it closes
 * with no step on the plate and no charge into the summing node
+xnor_10_n1 select_10 CODE10 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_10_n2 select_10 CODE11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_10_n3 select_10 CODE12 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_10_n4 select_10 CODE13 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_10_p1 select_10_m1 CODE10 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_10_p2 select_10_m2 CODE11 select_10_m1 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_10_p3 select_10_m3 CODE12 select_10_m2 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnor_10_p4 select_10 CODE13 select_10_m3 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswitch_10 bottom_10 select_10 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xor_11_n1 select_11_b CODE11 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xor_11_n2 select_11_b load_all VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xor_11_p1 select_11_mid CODE11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1.68 nf=1 m=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -114,9 +123,16 @@ xfollower follower_drain follower_gate VBIAS VBIAS sky130_fd_pr__nfet_01v8_lvt l
 xfollower_wide VDD follower_gate wide_source wide_source sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=120 mult=120 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xfollower_switch follower_drain hold_slow VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwide_switch wide_source wide_on VBIAS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the source, where opening it moves the gate far less than a drain switch swinging from vdd
-xwide_keep wide_source VBN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the open source near vbias and gives it a dc level
+xwide_keep wide_source VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.5 nf=1 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ im/4, so the open source settles within a few hundred ns and its slow rise does not lift the follower gate
 xfollower_sink VBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four im units
 xclamp VBIAS hold VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, until ready, so nothing returns into vsn while it charges
+
+* vsn hand-off
+* boost ends with an abrupt fall of the replica and output currents, about 2 im out of vsn;
+* the rising edge of boost_b through this rc puts a decaying current of the same size into vsn,
+* so the regulator sees a ramp instead of a step (and the opposite at the start of boost)
+xhandoff_res handoff boost_b VSS sky130_fd_pr__res_high_po w=0.35 l=720
+xhandoff_cap handoff VSN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * presets after pd falls
 * the summing node starts from a copy of the cascode diode at the boost current and the follower
@@ -130,8 +146,8 @@ xfast_switch fast_feed fast_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 m=
 xtop_source x_top VBP top_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
 xtop_fast x_top VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven im more until ready, so the summing node and its units are up in time at ss_cold
 xtop_diode x_top x_top VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the cascode at im each
-xpreset_d_n d preset_late VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpreset_d_p d preset_late_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_d_n d preset_late VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the charge that vbias pushes through the replica overlap at the release goes to vdref
+xpreset_d_p d preset_late_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpreset_g_n follower_gate preset preset_out VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage onto the follower gate
 xpreset_g_p follower_gate preset_b preset_out VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstack_switch stack_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
