@@ -145,14 +145,14 @@ xtop_switch top_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=
 xfast_switch fast_feed fast_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtop_source x_top VBP top_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
 xtop_fast x_top VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven im more until ready, so the summing node and its units are up in time at ss_cold
-xtop_diode x_top x_top VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the cascode at im each
+xtop_diode x_top x_top VDREF VDREF sky130_fd_pr__nfet_01v8_lvt l=1 w=4 nf=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the cascode, at the density that leaves x near the servo target after the wake
 xpreset_d_n d preset_late VDREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the charge that vbias pushes through the replica overlap at the release goes to vdref
 xpreset_d_p d preset_late_b VDREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpreset_g_n follower_gate preset preset_out VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage onto the follower gate
-xpreset_g_p follower_gate preset_b preset_out VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_g_p follower_gate preset_b preset_out VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, because near 1.1 V at ss_cold the regular pair of this gate is almost off
 xstack_switch stack_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstack_source stack_top VBP stack_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
-xstack_fast stack_top VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the replica's gate needs four im to charge before ready; the stack then settles from above
+xstack_fast stack_mid VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three im more into the replica gates until ready; past the follower, whose own level then stays exact
 xstack_follower stack_top stack_top stack_mid stack_mid sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower density in boost
 xstack_replica stack_mid stack_mid VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica density in boost
 
