@@ -217,14 +217,38 @@ Floating nodes under PD (C4)
   with blocks removed converge only with master and bias lines alone, so the splitter under
   SLEEP together with the master is where it stops. Not traced further. Listed.
 
-Splitter overdrive (open, C6)
-  The code switches still have −0.10 to −0.26 V of overdrive against 0.3 V, DUMP sits 0.22
-  to 0.57 V below OUT, and the master's split copy is 2.5% low because IM_SPL sits at 0.33 to
-  0.41 V against the master diode's 0.53 V (split_dc block runs). Four structures were tried;
-  the last (lvt pfet switches in a well per line, lvt cascodes on both lines with a DUMP
-  servo, a ladder replica setting IM_SPL) gave 0.79 V of overdrive, DUMP − OUT −11 mV and
-  the split copy +0.56% at tt, and similar at ff_hot, but failed at ss_cold, where the pfet
-  power-down cuts starve the cascodes. Not merged. Listed.
+Splitter overdrive (C6)
+  The first splitter's code switches had −0.10 to −0.26 V of overdrive against 0.3 V, DUMP
+  sat 0.22 to 0.57 V below OUT and the master's split copy was 2.5% low. A structure with lvt
+  pfet switches, each line in its own n-well, failed at ss_cold while its power-down cuts were
+  pfets, because they starved the line cascodes. The merged splitter keeps the lvt pfet
+  switches and holds OUT by an lvt nfet cascode whose gate sits on a lifted copy of the ladder
+  gate (vgc) and DUMP by a second cascode that a slow 5T servo puts on OUT. The dump current
+  goes to VDD with a 1/17 sense copy feeding a ladder replica that sets the ladder gate, so
+  IM_SPL sits at the master diode's level. Both cascode gates go to VSS under PD, which is the
+  power-down cut. split_dc block runs, codes 16 to 16383: smallest on-switch overdrive 0.66,
+  0.34 and 0.91 V at tt, ss_cold and ff_hot, DUMP − OUT within 11.3 mV, split copy within
+  0.94%. The accuracy bench now prints the smallest overdrive, judged by the own row
+  switch_overdrive (at least 0.3 V).
+
+Zero-current state of the new ladder
+  Once the ladder replica took its current from the lines, ladder, lines and replica could all
+  rest at zero current (split copy −100% in split_dc at several codes). Fixed by a start-up that
+  lifts the ladder gate until the bias node carries current.
+
+Boost join after the new splitter
+  With a device joining DUMP to OUT during boost, the DUMP level after boost depended on where
+  the servo's gate had been parked, so IB either stayed near Im for 0.5 us (wake 10.8 us at tt)
+  or fell to zero (boost_error −100% at ss_cold). Fixed: every switch driver is nor(CODE,
+  BOOST), so during boost every leg steers to OUT and IB is Im(1 − 1/16384), and the join is
+  gone. At ss_cold IB still dips after boost because OUT must fall about 0.1 V at the code
+  current.
+
+OUT mirror at ff_hot, code 16 (open, inside the accuracy limit)
+  At 1.3 nA and 70 C the OUT mirror diode has 87 mV of source-gate voltage, under 4 Vt, so it
+  is not saturated and code 16 reads +7.4% in split_dc (+7.85% in accuracy at ff_hot). A wider
+  mirror is worse and a narrower one leaves no headroom for the OUT cascode at code 16383 at
+  ss_cold.
 
 SSEN while awake (C10)
   A mode latch that holds SSEN both ways gave two awake operating points with SSEN at 1,
