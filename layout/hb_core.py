@@ -343,37 +343,64 @@ def place_array(layout, router, columns, cells, x, bottom):
 
 def place_replica(layout, router, info, fingers, net_of, x):
     """The replica as two rows of fingers sharing the drain bus between them, source buses
-    above and below, gates joined by metal1 bars, from x; returns the right edge."""
+    above and below, from x; returns the right edge. Each row ends in a dummy finger on
+    either side whose gate and both diffusions are on the source net, so the edge fingers see
+    the same neighbours as the inner ones. The generator contacts even fingers below and odd
+    fingers above; the active gates meet on the upper bar and on a lower bar under the ring,
+    clear of the left dummy's contact."""
     pitch = 96
     half = fingers // 2
+    count = half + 2
     box = info["box"]
     origin = x - box[0] + u(1.2)
     rows = (0, box[3] * 2 + u(2.0) + 200)
     buses = {"VSN_low": (box[1] - 100 - 400, box[1] - 100),
              "d": (box[3] + 100, box[3] + 500),
              "VSN_high": (rows[1] + box[3] + 100, rows[1] + box[3] + 500)}
-    span = (origin - (half // 2 + 1) * pitch - 60, origin + (half // 2) * pitch + 60)
+    diffusion = lambda k: origin + (k - count // 2) * pitch
+    finger = lambda f: diffusion(f) + pitch // 2
+    span = (diffusion(-1) - 60, diffusion(count) + 60)
     for name, (y1, y2) in buses.items():
         layout.rect("metal3", span[0], y1, span[1], y2)
-    gate_x = origin - (half // 2 + 1) * pitch
+    gate_x = diffusion(-1)
     right = origin + box[2]
+    low_bar = (-780, -734)
     for row, y in enumerate(rows):
         flip = -1 if row else 1
+        local = lambda v: y + flip * v
+        rect = lambda layer, x1, v1, x2, v2: layout.rect(layer, x1, local(v1), x2, local(v2))
         layout.uses.append((info["cell"], origin, y, flip))
-        for k in range(half + 1):
-            sx = origin + (k - half // 2) * pitch
-            drain = k % 2 == 1
-            via_y = y + flip * (300 if drain else -300)
-            bus = buses["d"] if drain else (buses["VSN_low"] if row == 0 else buses["VSN_high"])
-            bus_y = (bus[0] + bus[1]) // 2
-            layout.via("via1", sx, via_y)
-            layout.rect("metal2", sx - 20, min(via_y, bus_y), sx + 20, max(via_y, bus_y))
-            layout.via("via2", sx, bus_y)
-        for sign in (1, -1):
-            layout.rect("metal1", gate_x, y + sign * 532, origin + (half // 2) * pitch, y + sign * 578)
-        layout.rect("metal1", gate_x - 23, y - 578, gate_x + 23, y + 578)
+        source_bus = buses["VSN_low"] if row == 0 else buses["VSN_high"]
+        source_v = flip * ((source_bus[0] + source_bus[1]) // 2 - y)
+        drain_v = flip * ((buses["d"][0] + buses["d"][1]) // 2 - y)
+
+        # diffusions: the outer two belong to the dummies
+        for k in range(count + 1):
+            drain = k % 2 == 0 and 0 < k < count
+            via_v = 300 if drain else -300
+            bus_v = drain_v if drain else source_v
+            layout.via("via1", diffusion(k), local(via_v))
+            rect("metal2", diffusion(k) - 20, via_v, diffusion(k) + 20, bus_v)
+            layout.via("via2", diffusion(k), local(bus_v))
+        for first in (0, count - 1):
+            rect("metal1", diffusion(first), -338, diffusion(first + 1), -262)
+            rect("metal2", diffusion(first) - 44, -262, diffusion(first + 1) + 44, source_v - 44)
+
+        # active gates
+        rect("metal1", gate_x - 23, 532, finger(count - 3) + 29, 578)
+        rect("metal1", gate_x - 23, low_bar[0], finger(count - 2) + 29, low_bar[1])
+        for f in range(2, count - 1, 2):
+            rect("metal1", finger(f) - 23, low_bar[1], finger(f) + 23, -532)
+        rect("metal1", gate_x - 23, low_bar[0], gate_x + 23, 578)
         layout.via("via1", gate_x, y)
-        ring_y = y - flip * (info["ring"][3] - 17)
+
+        # dummy gates, lifted clear of the diffusion strips before the via
+        for f, side in ((0, -1), (count - 1, 1)):
+            rect("metal1", finger(f) - 29, side * 555, finger(f) + 29, side * 640)
+            layout.via("via1", finger(f), local(side * 640))
+            rect("metal2", finger(f) - 20, side * 640, finger(f) + 20, -338)
+
+        ring_y = local(-(info["ring"][3] - 17))
         layout.via("mcon", origin + info["ring"][2] - 48, ring_y)
         layout.rect("metal1", origin + info["ring"][2] - 48, ring_y - 23, right + u(1.8), ring_y + 23)
         layout.via("via1", right + u(1.8), ring_y)
@@ -392,22 +419,10 @@ def place_replica(layout, router, info, fingers, net_of, x):
         for bus in ("VSN_low", "VSN_high"):
             for dx in (-80, 80):
                 layout.via("via3", xs + dx, (buses[bus][0] + buses[bus][1]) // 2)
-    vsn_x = origin + (1 if (half // 2) % 2 else 2) * pitch
+    vsn_x = diffusion(1)
     router.strap(net_of["s"], vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2, "metal2")
     layout.via("via2", vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2)
     return right + u(3.0), top
-
-
-def order(mos):
-    """Fingers in netlist order, except that the OTA's two input devices, two fingers each,
-    stand as a common-centroid quad A B B A."""
-    sense = [d for d in mos if "in_sense" in d["name"]]
-    ref = [d for d in mos if "in_ref" in d["name"]]
-    if len(sense) == 2 and len(ref) == 2:
-        first = mos.index(sense[0] if mos.index(sense[0]) < mos.index(ref[0]) else ref[0])
-        rest = [d for d in mos if d not in sense + ref]
-        mos = rest[:first] + [sense[0], ref[0], ref[1], sense[1]] + rest[first:]
-    return mos
 
 
 def place_island(layout, router, library, group, x):
@@ -514,7 +529,7 @@ def main():
     for index, r in enumerate(arrays):
         magic("load array%d -silent\nbox 0 0 0 0\nmagic::gencell sky130::sky130_fd_pr__%s r0 "
               "w %g l %g nf %d\nsave array%d\nwriteall force"
-              % (index, r["model"], r["w"], r["l"], r["m"] // 2, index), "array%d" % index)
+              % (index, r["model"], r["w"], r["l"], r["m"] // 2 + 2, index), "array%d" % index)
         words = (OUT / ("array%d.mag" % index)).read_text().split()
         cell = words[words.index("use") + 1]
         layers = layers_of(OUT / (cell + ".mag"))
