@@ -93,8 +93,13 @@ xcomp_clear comp_out q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mul
 xcomp_clear_off comp_out off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trip stage, held off until armed
+* Once READY is set, trip_b is held low and its load is cut. Letting trip_b return high as the
+* comparator turns off closed a loop from q back to its own set input, and an operating point
+* could then settle with q half set and READY low.
 xtrip trip_b comp_out VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrip_load trip_b VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im, flows only while tripping
+xtrip_cut trip_supply q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
+xtrip_load trip_b VBP trip_supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im, flows only while tripping
+xtrip_keep trip_b READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrip_hold trip_b armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * arm stage, low once the sense side carries 2/3 of the tail
@@ -121,8 +126,10 @@ xarmed_b_nb armed_3 shift armed_4 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 
 xarmed_b_nc armed_4 armed VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xarmed_clear armed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, clears the latch on a supply ramp
 
-* ready latch, q = nand(trip_b, shift, q_b) and q_b = nand(awake, q)
-* unshifted, q is already set under PD, so READY rises as soon as PD falls.
+* ready latch, q = nand(trip_b, shift, q_b) and q_b = not(awake and (q or READY))
+* unshifted, q is already set under PD, so READY rises as soon as PD falls. READY holds q_b
+* low by itself, so that a nodeset on READY sets the latch in an operating point; through the
+* extracted core a nodeset on the output of a separate inverter left the latch half set.
 xq_pa q trip_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq_pb q shift VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq_pc q q_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -130,9 +137,11 @@ xq_na q trip_b q_1 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0
 xq_nb q_1 shift q_2 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xq_nc q_2 q_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=1.26 nf=1 m=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xq_b_pa q_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq_b_pb q_b q VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_pb q_b q q_4 VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_pc q_4 READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq_b_na q_b awake q_3 VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq_b_nb q_3 q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq_b_nc q_3 READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq_b_hold q_b VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, clears the latch on a supply ramp
 
 * ready out
