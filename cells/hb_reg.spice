@@ -84,20 +84,20 @@ xrail_8 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * an unbalanced pair trips about 25 mv below vnref. With VSN tied at VSS and vnref still
 * low it already reads tripped, so it must first see VSN low (arming) before it may set READY.
 xcomp_source comp_supply VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
-xcomp_switch comp_tail q comp_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
+xcomp_switch comp_tail READY comp_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
 xcomp_sense comp_mirror VSN comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 1.62 v
 xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, n vt ln 2 of offset
 xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomp_clear comp_out q VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcomp_clear comp_out READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcomp_clear_off comp_out off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trip stage, held off until armed
-* Once READY is set, trip_b is held low and its load is cut. Letting trip_b return high as the
-* comparator turns off closed a loop from q back to its own set input, and an operating point
-* could then settle with q half set and READY low.
+* The comparator is switched off and cleared by READY, and from then on trip_b is held low
+* with its load cut. Switched by q, it closed a loop from q back to its own set input, and an
+* operating point could settle with q half set (0.7 V), below the threshold of q_b, and READY low.
 xtrip trip_b comp_out VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrip_cut trip_supply q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
+xtrip_cut trip_supply READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
 xtrip_load trip_b VBP trip_supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im, flows only while tripping
 xtrip_keep trip_b READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrip_hold trip_b armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
