@@ -146,6 +146,37 @@ def generate(keys):
     return cells
 
 
+def grow(box, dx, dy):
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+def generate_rows(devices):
+    """One generated row of shared fingers for each device, gates contacted above only. Its box
+    keeps the deep n-well's ring clear of the row's p-well."""
+    if not devices:
+        return {}
+    lines = ["load rows -silent"]
+    for index, d in enumerate(devices):
+        lines += ["box %dum 0 %dum 0" % (index * 300, index * 300),
+                  "magic::gencell sky130::sky130_fd_pr__%s g%d w %g l %g nf %d botc 0"
+                  % (d["model"], index, d["w"], d["l"], d["m"])]
+    magic("\n".join(lines + ["save rows", "writeall force"]), "rows")
+    words = (OUT / "rows.mag").read_text().split()
+    names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
+    rows = {}
+    for index, d in enumerate(devices):
+        cell = names["g%d" % index]
+        layers = layers_of(OUT / (cell + ".mag"))
+        contacts = layers["polycont"]
+        rows[d["row"]] = {
+            "cell": cell, "ring": extent(layers["locali"]),
+            "box": grow(extent(layers["pwell"]), u(2.6), u(1.2)),
+            "diffusions": sorted({(b[0] + b[2]) // 2 for b in layers["ndiffc"]}),
+            "pads": (min(b[1] for b in contacts) - 6, max(b[3] for b in contacts) + 6),
+            "last_pad": max((b[0] + b[2]) // 2 for b in contacts)}
+    return rows
+
+
 # drawing
 
 class Layout:
@@ -425,14 +456,64 @@ def place_replica(layout, router, info, fingers, net_of, x):
     return right + u(3.0), top
 
 
+def place_fingers(layout, router, info, net_of, x):
+    """A device of many equal fingers as one row of shared diffusions, sources to a metal3 bus
+    below and drains to one above, gates joined by a bar over their upper contacts; returns
+    the right edge. Its deep n-well then holds only the row, not a guard ring for each finger."""
+    box = info["box"]
+    diffusions = info["diffusions"]
+    left = diffusions[0] - 100
+    origin = x - box[0]
+    sources = (box[1] - 500, box[1] - 100)
+    drains = (box[3] + 100, box[3] + 500)
+    source_y = sum(sources) // 2
+    drain_y = sum(drains) // 2
+    right = origin + box[2]
+    layout.uses.append((info["cell"], origin, 0))
+    for k, dx in enumerate(diffusions):
+        drain = k % 2 == 1
+        via_y, bus_y = (300, drain_y) if drain else (-300, source_y)
+        layout.via("via1", origin + dx, via_y)
+        layout.rect("metal2", origin + dx - 20, min(via_y, bus_y), origin + dx + 20, max(via_y, bus_y))
+        layout.via("via2", origin + dx, bus_y)
+    layout.rect("metal3", origin + diffusions[0] - 60, sources[0], right + u(1.4) + 60, sources[1])
+    layout.rect("metal3", origin + diffusions[1] - 60, drains[0], right + u(0.6) + 60, drains[1])
+
+    # gates, out past the first diffusion
+    pad_low, pad_high = info["pads"]
+    layout.rect("metal1", origin + left - 23, pad_low, origin + info["last_pad"] + 46, pad_high)
+    layout.rect("metal1", origin + left - 23, pad_low, origin + left + 23, pad_high + 100)
+    layout.via("via1", origin + left, pad_high + 73)
+    router.strap(net_of["g"], origin + left, pad_high + 73)
+
+    layout.via("via2", right + u(0.6), drain_y)
+    router.strap(net_of["d"], right + u(0.6), drain_y)
+    layout.via("via2", right + u(1.4), source_y)
+    router.strap(net_of["s"], right + u(1.4), source_y)
+
+    ring = info["ring"]
+    cx, cy = origin + ring[2] - 48, ring[1] + 17
+    layout.via("mcon", cx, cy)
+    layout.rect("metal1", cx, cy - 23, right + u(2.2), cy + 23)
+    layout.via("via1", right + u(2.2), cy)
+    router.strap(net_of["b"], right + u(2.2), cy)
+    return right + u(2.8)
+
+
 def place_island(layout, router, library, group, x):
     """Devices whose body is their own net, in a deep n-well with its n-well ring on VDD."""
     start = x
+    infos = []
     for d in group:
-        info = library[(d["model"], d["w"], d["l"])]
-        x = place_mos(layout, router, info, dict(zip("dgsb", d["nets"])), x) + u(0.4)
-    low = min(library[(d["model"], d["w"], d["l"])]["box"][1] for d in group)
-    high = max(library[(d["model"], d["w"], d["l"])]["box"][3] + u(0.6) for d in group)
+        info = library[d.get("row") or (d["model"], d["w"], d["l"])]
+        nets = dict(zip("dgsb", d["nets"]))
+        if d.get("row"):
+            x = place_fingers(layout, router, info, nets, x) + u(0.4)
+        else:
+            x = place_mos(layout, router, info, nets, x) + u(0.4)
+        infos.append(info)
+    low = min(info["box"][1] for info in infos)
+    high = max(info["box"][3] + u(0.6) for info in infos)
     well = (start + u(1.5), low - u(1.0), x + u(0.5), high + u(1.0))
     layout.rect("dnwell", *well)
     ring = (well[0] - u(0.4), well[1] - u(0.4), well[2] + u(0.4), well[3] + u(0.4))
@@ -506,17 +587,20 @@ def main():
     # finger arrays at the output device's density are drawn as two rows of shared fingers
     arrays = [d for d in devices if d["model"] == "nfet_01v8" and (d["w"], d["l"]) == (5, 0.15)
               and d["m"] >= 100 and d["nets"][3] == "VSS"]
-    mos = []
-    for d in devices:
-        if ("fet" in d["model"] or d["model"].startswith("res")) and d not in arrays:
-            mos += [dict(d, name="%s_%d" % (d["name"], k)) for k in range(d["m"])]
-    mos = order(mos)
-    keys = sorted({(d["model"], d["w"], d["l"]) for d in mos + caps})
-    library = generate(keys)
-
-    # elements of the rows: plain fingers, then deep n-well islands, then the replica
     def own_body(d):
         return d["nets"][-1] != ("VDD" if d["model"].startswith("pfet") else "VSS")
+    mos = []
+    for d in devices:
+        if "fet" in d["model"] and own_body(d) and d["m"] >= 4:
+            mos.append(dict(d, row=("row", d["name"])))
+        elif ("fet" in d["model"] or d["model"].startswith("res")) and d not in arrays:
+            mos += [dict(d, name="%s_%d" % (d["name"], k)) for k in range(d["m"])]
+    mos = order(mos)
+    keys = sorted({(d["model"], d["w"], d["l"]) for d in mos + caps if not d.get("row")})
+    library = generate(keys)
+    library.update(generate_rows([d for d in mos if d.get("row")]))
+
+    # elements of the rows: plain fingers, then deep n-well islands, then the replica
     elements = []
     for d in mos:
         if not own_body(d):
