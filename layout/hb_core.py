@@ -22,7 +22,7 @@ PORTS = ("VDD VSS PD SSEN RAISE BOOST READY IM_P IM_N VDREF IB IB2 CODE10 CODE11
          "CODE13 VSN VSNS VBFB VBIAS").split()
 
 STRAP = 0.6          # pitch of strap columns, um
-TRACK = 0.8          # pitch of metal3 tracks
+TRACK = 1.3          # pitch of metal3 tracks, wide against coupling between nets
 M4_PITCH = 0.8       # pitch of metal4 straps in a gap between MIM columns
 
 
@@ -257,7 +257,7 @@ class Router:
                 ends.append(high)
             self.track_of[net] = index
             y = self.track_at(net)
-            self.layout.rect("metal3", low - u(0.3), y - 48, high + u(0.3), y + 48)
+            self.layout.rect("metal3", low - u(0.3), y - 44, high + u(0.3), y + 44)
         self.top = bottom + u(0.6) + len(ends) * u(TRACK)
         return self.top
 
@@ -273,7 +273,7 @@ class Router:
     def label(self, net):
         track = self.track_at(net)
         x = min(x for n, x, _, layer in self.columns if n == net and layer != "spine")
-        self.layout.labels.append(("metal3", (x - u(0.3), track - 48, x - u(0.3) + 60, track + 48), net))
+        self.layout.labels.append(("metal3", (x - u(0.3), track - 44, x - u(0.3) + 60, track + 44), net))
 
 
 def place_mos(layout, router, info, net_of, x, y0=0):
