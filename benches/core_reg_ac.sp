@@ -33,10 +33,11 @@ iload 0 vsn {iload}
 xcore vdd 0 pd ssen raise boost ready im_p im_n vdref ib ib2 code10 code11 code12 code13
 + vsn vsns vbias vbias hb_core
 
-* loop break: the inductor closes the loop at DC, the capacitor carries the test signal
-lbreak vsn vsns 1e9
-cbreak vsns inj 1
-vinj inj 0 dc 0 ac 1
+* loop break: VSNS follows VSN with the test signal in series, so the loop is closed for the
+* operating point by every method, the transient fallback included, where an inductor of
+* 1e9 H held VSNS near 0 V at ss_cold on the extracted core
+ebreak vsns_copy 0 vsn 0 1
+vinj vsns vsns_copy dc 0 ac 1
 
 * the wake latch is set in normal operation
 .nodeset v(ready)={vdd}
