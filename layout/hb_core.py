@@ -2,7 +2,9 @@
 
 Every transistor finger is a generated device with its own guard ring, placed in one row
 in the order of the groups below; devices whose body is not VSS sit in deep n-well islands,
-one per body net. Each pin is strapped up on metal2 to its net's metal3 track in a channel
+one per body net, where a device of many fingers is one generated row of shared fingers.
+The replica and the follower-gate stack are two rows of shared fingers each, with a dummy
+finger at every row end. Each pin is strapped up on metal2 to its net's metal3 track in a channel
 above the row. The MIM units stand in arrays above the channel, and their plates drop on
 metal4 straps through the gaps between unit columns to the same tracks. Tracks are packed
 by the left-edge rule. Writes build/layout/hb_core.mag and hb_core.gds."""
