@@ -2,7 +2,9 @@
 
 Every transistor finger is a generated device with its own guard ring, placed in one row
 in the order of the groups below; devices whose body is not VSS sit in deep n-well islands,
-one per body net. Each pin is strapped up on metal2 to its net's metal3 track in a channel
+one per body net, where a device of many fingers is one generated row of shared fingers.
+The replica and the follower-gate stack are two rows of shared fingers each, with a dummy
+finger at every row end. Each pin is strapped up on metal2 to its net's metal3 track in a channel
 above the row. The MIM units stand in arrays above the channel, and their plates drop on
 metal4 straps through the gaps between unit columns to the same tracks. Tracks are packed
 by the left-edge rule. Writes build/layout/hb_core.mag and hb_core.gds."""
@@ -22,7 +24,7 @@ PORTS = ("VDD VSS PD SSEN RAISE BOOST READY IM_P IM_N VDREF IB IB2 CODE10 CODE11
          "CODE13 VSN VSNS VBFB VBIAS").split()
 
 STRAP = 0.6          # pitch of strap columns, um
-TRACK = 0.8          # pitch of metal3 tracks
+TRACK = 1.3          # pitch of metal3 tracks, wide against coupling between nets
 M4_PITCH = 0.8       # pitch of metal4 straps in a gap between MIM columns
 
 
@@ -146,6 +148,37 @@ def generate(keys):
     return cells
 
 
+def grow(box, dx, dy):
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+def generate_rows(devices):
+    """One generated row of shared fingers for each device, gates contacted above only. Its box
+    keeps the deep n-well's ring clear of the row's p-well."""
+    if not devices:
+        return {}
+    lines = ["load rows -silent"]
+    for index, d in enumerate(devices):
+        lines += ["box %dum 0 %dum 0" % (index * 300, index * 300),
+                  "magic::gencell sky130::sky130_fd_pr__%s g%d w %g l %g nf %d botc 0"
+                  % (d["model"], index, d["w"], d["l"], d["m"])]
+    magic("\n".join(lines + ["save rows", "writeall force"]), "rows")
+    words = (OUT / "rows.mag").read_text().split()
+    names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
+    rows = {}
+    for index, d in enumerate(devices):
+        cell = names["g%d" % index]
+        layers = layers_of(OUT / (cell + ".mag"))
+        contacts = layers["polycont"]
+        rows[d["row"]] = {
+            "cell": cell, "ring": extent(layers["locali"]),
+            "box": grow(extent(layers["pwell"]), u(2.6), u(1.2)),
+            "diffusions": sorted({(b[0] + b[2]) // 2 for b in layers["ndiffc"]}),
+            "pads": (min(b[1] for b in contacts) - 6, max(b[3] for b in contacts) + 6),
+            "last_pad": max((b[0] + b[2]) // 2 for b in contacts)}
+    return rows
+
+
 # drawing
 
 class Layout:
@@ -226,7 +259,7 @@ class Router:
                 ends.append(high)
             self.track_of[net] = index
             y = self.track_at(net)
-            self.layout.rect("metal3", low - u(0.3), y - 48, high + u(0.3), y + 48)
+            self.layout.rect("metal3", low - u(0.3), y - 44, high + u(0.3), y + 44)
         self.top = bottom + u(0.6) + len(ends) * u(TRACK)
         return self.top
 
@@ -242,7 +275,7 @@ class Router:
     def label(self, net):
         track = self.track_at(net)
         x = min(x for n, x, _, layer in self.columns if n == net and layer != "spine")
-        self.layout.labels.append(("metal3", (x - u(0.3), track - 48, x - u(0.3) + 60, track + 48), net))
+        self.layout.labels.append(("metal3", (x - u(0.3), track - 44, x - u(0.3) + 60, track + 44), net))
 
 
 def place_mos(layout, router, info, net_of, x, y0=0):
@@ -343,37 +376,64 @@ def place_array(layout, router, columns, cells, x, bottom):
 
 def place_replica(layout, router, info, fingers, net_of, x):
     """The replica as two rows of fingers sharing the drain bus between them, source buses
-    above and below, gates joined by metal1 bars, from x; returns the right edge."""
+    above and below, from x; returns the right edge. Each row ends in a dummy finger on
+    either side whose gate and both diffusions are on the source net, so the edge fingers see
+    the same neighbours as the inner ones. The generator contacts even fingers below and odd
+    fingers above; the active gates meet on the upper bar and on a lower bar under the ring,
+    clear of the left dummy's contact."""
     pitch = 96
     half = fingers // 2
+    count = half + 2
     box = info["box"]
     origin = x - box[0] + u(1.2)
     rows = (0, box[3] * 2 + u(2.0) + 200)
     buses = {"VSN_low": (box[1] - 100 - 400, box[1] - 100),
              "d": (box[3] + 100, box[3] + 500),
              "VSN_high": (rows[1] + box[3] + 100, rows[1] + box[3] + 500)}
-    span = (origin - (half // 2 + 1) * pitch - 60, origin + (half // 2) * pitch + 60)
+    diffusion = lambda k: origin + (k - count // 2) * pitch
+    finger = lambda f: diffusion(f) + pitch // 2
+    span = (diffusion(-1) - 60, diffusion(count) + 60)
     for name, (y1, y2) in buses.items():
         layout.rect("metal3", span[0], y1, span[1], y2)
-    gate_x = origin - (half // 2 + 1) * pitch
+    gate_x = diffusion(-1)
     right = origin + box[2]
+    low_bar = (-780, -734)
     for row, y in enumerate(rows):
         flip = -1 if row else 1
+        local = lambda v: y + flip * v
+        rect = lambda layer, x1, v1, x2, v2: layout.rect(layer, x1, local(v1), x2, local(v2))
         layout.uses.append((info["cell"], origin, y, flip))
-        for k in range(half + 1):
-            sx = origin + (k - half // 2) * pitch
-            drain = k % 2 == 1
-            via_y = y + flip * (300 if drain else -300)
-            bus = buses["d"] if drain else (buses["VSN_low"] if row == 0 else buses["VSN_high"])
-            bus_y = (bus[0] + bus[1]) // 2
-            layout.via("via1", sx, via_y)
-            layout.rect("metal2", sx - 20, min(via_y, bus_y), sx + 20, max(via_y, bus_y))
-            layout.via("via2", sx, bus_y)
-        for sign in (1, -1):
-            layout.rect("metal1", gate_x, y + sign * 532, origin + (half // 2) * pitch, y + sign * 578)
-        layout.rect("metal1", gate_x - 23, y - 578, gate_x + 23, y + 578)
+        source_bus = buses["VSN_low"] if row == 0 else buses["VSN_high"]
+        source_v = flip * ((source_bus[0] + source_bus[1]) // 2 - y)
+        drain_v = flip * ((buses["d"][0] + buses["d"][1]) // 2 - y)
+
+        # diffusions: the outer two belong to the dummies
+        for k in range(count + 1):
+            drain = k % 2 == 0 and 0 < k < count
+            via_v = 300 if drain else -300
+            bus_v = drain_v if drain else source_v
+            layout.via("via1", diffusion(k), local(via_v))
+            rect("metal2", diffusion(k) - 20, via_v, diffusion(k) + 20, bus_v)
+            layout.via("via2", diffusion(k), local(bus_v))
+        for first in (0, count - 1):
+            rect("metal1", diffusion(first), -338, diffusion(first + 1), -262)
+            rect("metal2", diffusion(first) - 44, -262, diffusion(first + 1) + 44, source_v - 44)
+
+        # active gates
+        rect("metal1", gate_x - 23, 532, finger(count - 3) + 29, 578)
+        rect("metal1", gate_x - 23, low_bar[0], finger(count - 2) + 29, low_bar[1])
+        for f in range(2, count - 1, 2):
+            rect("metal1", finger(f) - 23, low_bar[1], finger(f) + 23, -532)
+        rect("metal1", gate_x - 23, low_bar[0], gate_x + 23, 578)
         layout.via("via1", gate_x, y)
-        ring_y = y - flip * (info["ring"][3] - 17)
+
+        # dummy gates, lifted clear of the diffusion strips before the via
+        for f, side in ((0, -1), (count - 1, 1)):
+            rect("metal1", finger(f) - 29, side * 555, finger(f) + 29, side * 640)
+            layout.via("via1", finger(f), local(side * 640))
+            rect("metal2", finger(f) - 20, side * 640, finger(f) + 20, -338)
+
+        ring_y = local(-(info["ring"][3] - 17))
         layout.via("mcon", origin + info["ring"][2] - 48, ring_y)
         layout.rect("metal1", origin + info["ring"][2] - 48, ring_y - 23, right + u(1.8), ring_y + 23)
         layout.via("via1", right + u(1.8), ring_y)
@@ -392,32 +452,70 @@ def place_replica(layout, router, info, fingers, net_of, x):
         for bus in ("VSN_low", "VSN_high"):
             for dx in (-80, 80):
                 layout.via("via3", xs + dx, (buses[bus][0] + buses[bus][1]) // 2)
-    vsn_x = origin + (1 if (half // 2) % 2 else 2) * pitch
+    vsn_x = diffusion(1)
     router.strap(net_of["s"], vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2, "metal2")
     layout.via("via2", vsn_x, (buses["VSN_high"][0] + buses["VSN_high"][1]) // 2)
     return right + u(3.0), top
 
 
-def order(mos):
-    """Fingers in netlist order, except that the OTA's two input devices, two fingers each,
-    stand as a common-centroid quad A B B A."""
-    sense = [d for d in mos if "in_sense" in d["name"]]
-    ref = [d for d in mos if "in_ref" in d["name"]]
-    if len(sense) == 2 and len(ref) == 2:
-        first = mos.index(sense[0] if mos.index(sense[0]) < mos.index(ref[0]) else ref[0])
-        rest = [d for d in mos if d not in sense + ref]
-        mos = rest[:first] + [sense[0], ref[0], ref[1], sense[1]] + rest[first:]
-    return mos
+def place_fingers(layout, router, info, net_of, x):
+    """A device of many equal fingers as one row of shared diffusions, sources to a metal3 bus
+    below and drains to one above, gates joined by a bar over their upper contacts; returns
+    the right edge. Its deep n-well then holds only the row, not a guard ring for each finger."""
+    box = info["box"]
+    diffusions = info["diffusions"]
+    left = diffusions[0] - 100
+    origin = x - box[0]
+    sources = (box[1] - 500, box[1] - 100)
+    drains = (box[3] + 100, box[3] + 500)
+    source_y = sum(sources) // 2
+    drain_y = sum(drains) // 2
+    right = origin + box[2]
+    layout.uses.append((info["cell"], origin, 0))
+    for k, dx in enumerate(diffusions):
+        drain = k % 2 == 1
+        via_y, bus_y = (300, drain_y) if drain else (-300, source_y)
+        layout.via("via1", origin + dx, via_y)
+        layout.rect("metal2", origin + dx - 20, min(via_y, bus_y), origin + dx + 20, max(via_y, bus_y))
+        layout.via("via2", origin + dx, bus_y)
+    layout.rect("metal3", origin + diffusions[0] - 60, sources[0], right + u(1.4) + 60, sources[1])
+    layout.rect("metal3", origin + diffusions[1] - 60, drains[0], right + u(0.6) + 60, drains[1])
+
+    # gates, out past the first diffusion
+    pad_low, pad_high = info["pads"]
+    layout.rect("metal1", origin + left - 23, pad_low, origin + info["last_pad"] + 46, pad_high)
+    layout.rect("metal1", origin + left - 23, pad_low, origin + left + 23, pad_high + 100)
+    layout.via("via1", origin + left, pad_high + 73)
+    router.strap(net_of["g"], origin + left, pad_high + 73)
+
+    layout.via("via2", right + u(0.6), drain_y)
+    router.strap(net_of["d"], right + u(0.6), drain_y)
+    layout.via("via2", right + u(1.4), source_y)
+    router.strap(net_of["s"], right + u(1.4), source_y)
+
+    ring = info["ring"]
+    cx, cy = origin + ring[2] - 48, ring[1] + 17
+    layout.via("mcon", cx, cy)
+    layout.rect("metal1", cx, cy - 23, right + u(2.2), cy + 23)
+    layout.via("via1", right + u(2.2), cy)
+    router.strap(net_of["b"], right + u(2.2), cy)
+    return right + u(2.8)
 
 
 def place_island(layout, router, library, group, x):
     """Devices whose body is their own net, in a deep n-well with its n-well ring on VDD."""
     start = x
+    infos = []
     for d in group:
-        info = library[(d["model"], d["w"], d["l"])]
-        x = place_mos(layout, router, info, dict(zip("dgsb", d["nets"])), x) + u(0.4)
-    low = min(library[(d["model"], d["w"], d["l"])]["box"][1] for d in group)
-    high = max(library[(d["model"], d["w"], d["l"])]["box"][3] + u(0.6) for d in group)
+        info = library[d.get("row") or (d["model"], d["w"], d["l"])]
+        nets = dict(zip("dgsb", d["nets"]))
+        if d.get("row"):
+            x = place_fingers(layout, router, info, nets, x) + u(0.4)
+        else:
+            x = place_mos(layout, router, info, nets, x) + u(0.4)
+        infos.append(info)
+    low = min(info["box"][1] for info in infos)
+    high = max(info["box"][3] + u(0.6) for info in infos)
     well = (start + u(1.5), low - u(1.0), x + u(0.5), high + u(1.0))
     layout.rect("dnwell", *well)
     ring = (well[0] - u(0.4), well[1] - u(0.4), well[2] + u(0.4), well[3] + u(0.4))
@@ -491,17 +589,20 @@ def main():
     # finger arrays at the output device's density are drawn as two rows of shared fingers
     arrays = [d for d in devices if d["model"] == "nfet_01v8" and (d["w"], d["l"]) == (5, 0.15)
               and d["m"] >= 100 and d["nets"][3] == "VSS"]
-    mos = []
-    for d in devices:
-        if ("fet" in d["model"] or d["model"].startswith("res")) and d not in arrays:
-            mos += [dict(d, name="%s_%d" % (d["name"], k)) for k in range(d["m"])]
-    mos = order(mos)
-    keys = sorted({(d["model"], d["w"], d["l"]) for d in mos + caps})
-    library = generate(keys)
-
-    # elements of the rows: plain fingers, then deep n-well islands, then the replica
     def own_body(d):
         return d["nets"][-1] != ("VDD" if d["model"].startswith("pfet") else "VSS")
+    mos = []
+    for d in devices:
+        if "fet" in d["model"] and own_body(d) and d["m"] >= 4:
+            mos.append(dict(d, row=("row", d["name"])))
+        elif ("fet" in d["model"] or d["model"].startswith("res")) and d not in arrays:
+            mos += [dict(d, name="%s_%d" % (d["name"], k)) for k in range(d["m"])]
+    mos = order(mos)
+    keys = sorted({(d["model"], d["w"], d["l"]) for d in mos + caps if not d.get("row")})
+    library = generate(keys)
+    library.update(generate_rows([d for d in mos if d.get("row")]))
+
+    # elements of the rows: plain fingers, then deep n-well islands, then the replica
     elements = []
     for d in mos:
         if not own_body(d):
@@ -514,7 +615,7 @@ def main():
     for index, r in enumerate(arrays):
         magic("load array%d -silent\nbox 0 0 0 0\nmagic::gencell sky130::sky130_fd_pr__%s r0 "
               "w %g l %g nf %d\nsave array%d\nwriteall force"
-              % (index, r["model"], r["w"], r["l"], r["m"] // 2, index), "array%d" % index)
+              % (index, r["model"], r["w"], r["l"], r["m"] // 2 + 2, index), "array%d" % index)
         words = (OUT / ("array%d.mag" % index)).read_text().split()
         cell = words[words.index("use") + 1]
         layers = layers_of(OUT / (cell + ".mag"))
