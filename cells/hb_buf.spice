@@ -121,7 +121,8 @@ xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
 * charge it puts on the follower gate also lifts the summing node, so its transconductance must
 * stay well under the replica's at the lowest code; the tail is a fixed fraction of a nanoampere
 xservo_x servo_load IB servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body effect drops the tail far enough to keep the pair saturated at ss_cold
-xservo_ref follower_gate IB2 servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo_ref servo_out IB2 servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo_block follower_gate follower_gate servo_out servo_out sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, so a follower gate below the tail (ssen at 0, code 1) cannot draw the tail through the reference device
 xservo_load servo_load servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ not lvt, whose leakage matches the tail at ff_hot
 xservo_copy follower_gate servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xservo_tail servo_tail servo_bias VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
