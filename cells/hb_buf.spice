@@ -151,7 +151,7 @@ xhandoff_cap handoff VSN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * presets after pd falls
 * the summing node starts from copies of the cascode diode and the follower gate from a stack on
-* vsn at the boost densities, so the loop starts near its boost state. All three are held about
+* vsn near the boost densities, so the loop starts near its boost state. All three are held about
 * 250 ns past the release while vbias rises, whose step would otherwise kick d through the
 * replica's gate-drain overlap
 xpreset_x_n IB preset x_top VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
