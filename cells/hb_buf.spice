@@ -167,7 +167,7 @@ xpreset_g_n follower_gate preset preset_out VSS sky130_fd_pr__nfet_01v8 l=0.5 w=
 xpreset_g_p follower_gate preset_b preset_out VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, because near 1.1 V at ss_cold the regular pair of this gate is almost off
 xstack_switch stack_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstack_source stack_top VBP stack_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
-xstack_fast stack_mid VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six im more into the replica gates until ready, past the follower; at ss_cold im starts only about 1 us before ready
+xstack_fast stack_mid VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six im more into the replica gates until ready, past the follower, because at ss_cold im starts only about 1 us before ready
 xstack_follower stack_top stack_top stack_mid stack_mid sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower density in boost
 xstack_replica stack_mid stack_mid VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=1240 mult=1240 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the replica density, because this diode's drain sits near 0.35 v where the replica's sits near 0.6 v
 
