@@ -121,7 +121,8 @@ xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
 * charge it puts on the follower gate also lifts the summing node, so its transconductance must
 * stay well under the replica's at the lowest code; the tail is a fixed fraction of a nanoampere
 xservo_x servo_load IB servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body effect drops the tail far enough to keep the pair saturated at ss_cold
-xservo_ref follower_gate IB2 servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo_ref servo_out IB2 servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo_block follower_gate follower_gate servo_out servo_out sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, so a follower gate below the tail (ssen at 0, code 1) cannot draw the tail through the reference device
 xservo_load servo_load servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ not lvt, whose leakage matches the tail at ff_hot
 xservo_copy follower_gate servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xservo_tail servo_tail servo_bias VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -150,7 +151,7 @@ xhandoff_cap handoff VSN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * presets after pd falls
 * the summing node starts from copies of the cascode diode and the follower gate from a stack on
-* vsn at the boost densities, so the loop starts near its boost state. All three are held about
+* vsn near the boost densities, so the loop starts near its boost state. All three are held about
 * 250 ns past the release while vbias rises, whose step would otherwise kick d through the
 * replica's gate-drain overlap
 xpreset_x_n IB preset x_top VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -166,9 +167,9 @@ xpreset_g_n follower_gate preset preset_out VSS sky130_fd_pr__nfet_01v8 l=0.5 w=
 xpreset_g_p follower_gate preset_b preset_out VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, because near 1.1 V at ss_cold the regular pair of this gate is almost off
 xstack_switch stack_feed preset_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstack_source stack_top VBP stack_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
-xstack_fast stack_mid VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three im more into the replica gates until ready; past the follower, whose own level then stays exact
+xstack_fast stack_mid VBP fast_feed VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six im more into the replica gates until ready, past the follower, because at ss_cold im starts only about 1 us before ready
 xstack_follower stack_top stack_top stack_mid stack_mid sky130_fd_pr__nfet_01v8_lvt l=0.5 w=5 nf=1 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ follower density in boost
-xstack_replica stack_mid stack_mid VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica density in boost
+xstack_replica stack_mid stack_mid VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=1240 mult=1240 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the replica density, because this diode's drain sits near 0.35 v where the replica's sits near 0.6 v
 
 * preset buffer
 * the follower gate carries several picofarads, which the stack's own im would take microseconds
