@@ -4,7 +4,7 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {gsub(/"/, 
 PYTHON ?= python3
 PYPKGS := numpy scipy matplotlib pytest
 
-.PHONY: all deps cells layout sim test pytest signoff pending clean
+.PHONY: all deps cells layout merged sim test pytest signoff pending clean
 
 GENERATED := cells/hb_splitter.spice
 
@@ -28,10 +28,19 @@ sim: deps cells layout
 cells:
 	@for script in $(GENERATED:.spice=.py); do $(PYTHON) $$script || exit 1; done
 
-layout: build/layout/hb_core.gds
+layout: build/layout/hb_core.gds merged
 
 build/layout/hb_core.gds: layout/hb_core.py cells/hb_core.spice cells/hb_ref.spice cells/hb_reg.spice cells/hb_buf.spice
 	$(PYTHON) layout/hb_core.py
+
+# magic's own extraction needs the merged netlist's key emptied
+merged: build/merged/hb_core.spice
+
+build/magic/hb_core.spice: build/layout/hb_core.gds signoff/hb_core.toml
+	signoff extract -D merged= --to build/magic signoff/hb_core.toml hb_core
+
+build/merged/hb_core.spice: build/magic/hb_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
