@@ -33,9 +33,9 @@ layout: build/layout/hb_core.gds merged
 build/layout/hb_core.gds: layout/hb_core.py cells/hb_core.spice cells/hb_ref.spice cells/hb_reg.spice cells/hb_buf.spice
 	$(PYTHON) layout/hb_core.py
 
-# with the extracted key emptied (-D merged=) signoff writes magic's own netlist
 merged: build/merged/hb_core.spice
 
+# with the extracted key emptied (-D merged=) signoff writes magic's own netlist
 build/magic/hb_core.spice: build/layout/hb_core.gds signoff/hb_core.toml
 	signoff extract -D merged= --to build/magic signoff/hb_core.toml hb_core
 
