@@ -83,30 +83,29 @@ xrail_8 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * ready comparator
 * an unbalanced pair trips about 25 mv below vnref. With VSN tied at VSS and vnref still
 * low it already reads tripped, so it must first see VSN low (arming) before it may set READY.
-xcomp_source comp_supply VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im
+xcomp_source comp_supply VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 im, slews 0.2 pf of wiring on comp_out
 xcomp_switch comp_tail READY comp_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
-xcomp_sense comp_mirror VSN comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 1.62 v
-xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, n vt ln 2 of offset
-xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_sense comp_mirror VSN comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 1.62 v
+xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, n vt ln 2 of offset
+xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_clear comp_out READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcomp_clear_off comp_out off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcomp_clear_arm comp_out armed_b VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low until armed, so a slow fall cannot trip
 
 * trip stage, held off until armed
 * The comparator is switched off and cleared by READY, and from then on trip_b is held low
 * with its load cut. Switched by q, it closed a loop from q back to its own set input, and an
 * operating point could settle with q half set (0.7 V), below the threshold of q_b, and READY low.
-xtrip trip_b comp_out VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrip trip_b comp_out VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, trips early in the rise of comp_out
 xtrip_cut trip_supply READY VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
 xtrip_load trip_b VBP trip_supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ im, flows only while tripping
 xtrip_keep trip_b READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrip_hold trip_b armed VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * arm stage, low once the sense side carries 2/3 of the tail
-xarm_copy arm_b comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xarm_1 arm_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two strings of three units, 2/3 im
-xarm_2 arm_2 VBP arm_1 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xarm_3 arm_b VBP arm_2 VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copy and string run at twice and four times Im, so arm_b slews its wiring at 2 Im.
+xarm_copy arm_b comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the sense side
+xarm_string arm_b VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 im, 2/3 of the tail on the sense side arms
 xarm_hold arm_b awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * arm latch, armed = nand(arm_b, armed_b, q_b) and armed_b = nand(awake, shift, armed)
@@ -182,8 +181,6 @@ xpark_extra extra off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mu
 xpark_lift lift off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_lift_1 lift_1 off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_copy_supply copy_supply off_b VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpark_arm_1 arm_1 awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpark_arm_2 arm_2 awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_lift_b_supply lift_b_supply awake VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_tail tail off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_comp_tail comp_tail off VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
