@@ -25,7 +25,6 @@ cwire_q_b xreg.q_b 0 {cwire}
 cwire_preset_b xreg.preset_b 0 {cwire}
 cwire_preset xreg.preset 0 {cwire}
 cwire_off xreg.off 0 {cwire}
-cwire_off_b xreg.off_b 0 {cwire}
 cwire_awake xreg.awake 0 {cwire}
 cwire_shift xreg.shift 0 {cwire}
 cwire_unshift xreg.unshift 0 {cwire}
