@@ -86,7 +86,7 @@ xrail_8 VSN VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcomp_source comp_supply VBP supply VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 im, slews 0.2 pf of wiring on comp_out
 xcomp_switch comp_tail READY comp_supply VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once ready
 xcomp_sense comp_mirror VSN comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail in saturation at 1.62 v
-xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, n vt ln 2 of offset
+xcomp_ref comp_out VNREF comp_tail VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the sense side, n vt ln 2 of offset
 xcomp_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_clear comp_out READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
