@@ -188,18 +188,35 @@ Release overshoot
   VSN ran 110 mV past vnref. Fixed by the same change: VBIAS now rises to its boost level of
   0.68 V without overshoot and the output peak is 4.2 uA (wake at tt).
 
-End of boost (open, boost_error and wake_time)
-  After BOOST falls VBIAS needs about 2 us to fall from 0.68 V to 0.57 V while x and the
-  follower gate stay flat, so the output is still 4.5 times its final value 0.5 us after
-  BOOST (boost_error +346% at tt). What holds VBIAS up has not been traced. Listed.
+End of boost (boost_error and wake_time)
+  In the first rebuilt buffer the output was still 4.5 times its final value 0.5 us after
+  BOOST fell (boost_error +387% at tt). Waveforms at tt and ss_cold showed that VBIAS did
+  follow the follower gate within 0.2 us, but the follower gate itself had been lifted by
+  39 mV as BOOST fell: the wide follower, whose source switch had just opened, kept conducting
+  and charged its source, and the cancel capacitor on boost_b had the wrong sign. The loop
+  then brought the gate back at the code current. Two more terms showed at ss_cold. The
+  output and replica currents fall by about 2.4 uA together, so VSN dipped 18 to 20 mV for
+  about 1 us, and the presets reached only 0.94 and 0.64 V of their 1.28 and 1.11 V at READY
+  because Im charged 5 to 9 pF, so the loop slewed through the whole boost. Fixed in hb_buf:
+  the cancel capacitor sits on the switch line at 100 fF, the wide follower's drain is on VDD
+  and it idles at Im/4 while its source is open, the follower-gate preset is copied from the
+  stack by a small amplifier with extra current until the release, the release waits for a
+  starved delay from PD, and a res_high_po from boost_b onto 0.97 pF on VSN feeds VSN a
+  decaying current as boost ends. boost_error −13.2%, +9.3% and −49.8% at tt, ss_cold and
+  ff_hot on that cut (`signoff sim` wake, schematic, old splitter). At ff_hot the stack's
+  replica diode works at a drain voltage near 0.3 V while the replica sits near 0.55 V, so
+  the preset lands 2 to 4 times above the boost current and the 0.78 us boost is too short to
+  remove it. Open at ff_hot, listed.
 
 Unshifted mode (open, function_ssen_off and startup_ssen_off)
-  With SSEN at 0 after a supply ramp at tt, d settles 138 mV below VDREF, x sits at d with
-  the cascode in triode, and the gain stage's output is pinned at VDD: the level shift
-  cannot hold x in its window when VBIAS drops by about 0.3 V. Output +19.6% at tt and
-  +64% at ff_hot (`signoff sim` startup, schematic, first rebuilt buffer). The whole run
-named in the README gives +39.4% after wake and +64.1% after a ramp at ff_hot.
-  Listed.
+  With SSEN at 0 the follower gate sits near 0.35 to 0.45 V, below the servo's tail (0.7 to
+  0.8 V), so the servo's reference device conducts backwards and ties the follower gate to
+  the pair. At ff_hot x then collapses onto d and the output is +43% to +81% high. A servo
+  whose output meets only mirrors met function_ssen_off at every corner (−0.38%, −0.40%,
+  +0.99% at tt, ff_hot, ss_cold) but lost the operating point under signoff's ngspice
+  settings at low codes (accuracy at codes 16 and 32 at tt, buf_ac at ss_cold code 16), so it
+  was not kept. The same reverse conduction is the likely cause of the code 1 state, where the
+  follower gate sits near 0.55 V at ff. Listed.
 
 Supply ramp (C3)
   The power-on hold (SLEEP) in hb_master keeps the splitter and core in their power-down
@@ -308,7 +325,12 @@ hb_reg     reg_ac              Margin 65.2 to 68.7 deg, OTA gain at least 36.2 d
 hb_master  master_wake         BOOST 0.65 us (ff_low) to 1.33 us (ff_rchigh), SLEEP 0.49 to
                                0.86 us after PD; nothing stopped.
 hb_buf     none                Not run at the crossings.
-splitter   none                Not run at the crossings.
+splitter   split_dc            Codes 16, 1024, 16383: +7.8%, +0.6%, −1.0% at ff_low;
+                               −2.0%, −0.9%, −1.1% at ss_rclow; +11.0%, +2.4%, +1.0% at
+                               ff_rchigh (the OUT mirror at code 16). Smallest switch
+                               overdrive 0.88, 0.311 and 0.89 V; nothing stopped. master_wake
+                               with the new splitter: IB within 2.4% at 10 us, BOOST 0.65 to
+                               1.33 us.
 =========  ==================  ==========================================================
 
 Run times

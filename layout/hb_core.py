@@ -109,7 +109,10 @@ def generate(keys):
     lines = ["load devices -silent"]
     for index, (model, w, l) in enumerate(keys):
         if model.startswith("res"):
+            # segments of a length on the 10 nm grid, or the snake leaves slivers
             segments = 2 * max(1, int(round(l / 33.0)))
+            while segments > 2 and abs(l * 100 / segments - round(l * 100 / segments)) > 1e-6:
+                segments -= 2
             generator = "%s_0p35 k%d w %g l %g nx %d snake 1" % (model, index, w, l / segments, segments)
         elif model.startswith("cap"):
             generator = "%s k%d w %g l %g" % (model, index, w, l)
@@ -333,7 +336,7 @@ def place_res(layout, router, info, net_of, x):
     layout.rect("metal1", origin + column_b, cy - 23, origin + cx, cy + 23)
     layout.via("via1", origin + column_b, cy)
     router.strap(net_of["body"], origin + column_b, cy)
-    return origin + info["box"][2] + u(0.4)
+    return origin + info["box"][2] + u(1.0)  # poly.9 wants 0.48 um from poly resistor to diffusion
 
 
 def place_array(layout, router, columns, cells, x, bottom):
