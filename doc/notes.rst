@@ -286,29 +286,57 @@ Drawn core
 ----------
 
 layout/hb_core.py draws hb_core from its schematic netlist with Magic's device generators:
-each transistor finger a generated device with its own guard ring, in rows of at most
+single transistors as generated devices with their own guard rings, in rows of at most
 420 um; bodies other than VSS and VDD in deep n-well islands, one per body net; metal2
-straps from every pin to its net's metal3 track in a channel above each row, tracks packed
-by the left-edge rule, and metal4 spines joining a net's tracks in different channels. The
-replica and the follower-gate stack, 620 fingers each, are two rows of shared fingers with
-the drain bus between them and source buses outside. The OTA input pair stands as A B B A,
-and the regulator's four Miller units form the middle column of its MIM array between the
-rail units, with a ring of dummy units whose plates are both on VSS. `signoff run
-signoff/hb_core.toml` on this layout: Magic and KLayout DRC clean, LVS matched, bounding box
-0.94 mm2. The replica has no dummy fingers at its ends yet, and the layout is not compact.
+straps from every pin to its net's metal3 track in a channel above each row, tracks at
+1.3 um pitch packed by the left-edge rule, and metal4 spines joining a net's tracks in
+different channels. The replica, the stack replica and the followers are rows of shared
+fingers, with one dummy finger at each end of every replica and stack row (gate and both
+diffusions on VSN). The OTA input pair stands as A B B A, and the regulator's four Miller
+units form the middle column of its MIM array between the rail units, with a ring of dummy
+units whose plates are both on VSS. Resistor snakes are cut into segments on the 10 nm grid,
+because a length off the grid left poly slivers that failed poly.9 and P+poly.1a.
 
-core_reg_ac on the extracted core (same run): phase margin 62.2 and 80.5 deg at tt (1 nA,
-10 uA), 60.2 and 79.4 deg at ff_hot. At ss_cold the bench found no operating point (VSN at
-1.5 V after ngspice's transient fallback), so core_reg_pm is listed.
+Magic's extraction gives every finger of the replica and stack arrays its own instance. On
+that netlist each bench cost 10 to 40 times its schematic CPU time and no operating point
+was found at ss_cold; the same netlist with the arrays written back as m = 620 devices
+converged in 3 s. layout/merge_fingers.py therefore writes build/merged/hb_core.spice, in
+which MOS fingers with the same model, size, gate, body and drain-source pair become one
+instance with m = N and mult = N, and signoff/hb_core.toml signs off on that netlist (1711
+MOS instances become 236; every capacitor is kept). Note that the OTA quad's two units on
+each side then share one mismatch draw, which matters only for mismatch runs on the
+extracted core, and none is made.
 
-A whole signoff run of the generator with the extracted core (stopped before its end,
-logs read with doc/results.py) was not trustworthy: the operating points of the DC benches
-came up with READY low (reg_load at tt: VSN at 1.73 V, READY 0 V), so the nodeset on READY
-no longer sets the wake latch through the extracted netlist, and the wake bench's woken
-operating point disagreed with its transient by orders of magnitude. The wake transient
-itself at tt took 20 us (READY 3.4 us after PD, settling 15.5 us after boost, against
-1.23 us and 6.5 us on the schematic). The generator's benches therefore still simulate the
-schematic core, and the extracted rows are listed.
+`signoff run signoff/hb_core.toml` on this layout (whole run, 1 min 10 s): Magic and KLayout
+DRC clean, LVS matched, area 0.342 mm2, core_reg_pm 55.5, 57.3 and 53.4 deg at tt, ss_cold
+and ff_hot with 1 nA (78.9, 79.8 and 77.8 deg with 10 uA), no transient operating point.
+The margin at tt is below the plan's 60 deg target.
+
+Wake latch in the extracted core
+  A first trial of the generator's benches on the extracted core came up with READY low
+  (reg_load at tt: VSN at 1.73 V). The comparator was switched off and cleared by the latch
+  output q, so q fed its own set input and an operating point could hold q at 0.70 V, just
+  below the next gate's threshold. The nodeset on READY could not reach it, because READY was
+  a separate inverter. Fixed in hb_reg: READY is a node of the latch, and the comparator is
+  switched off and cleared by READY. reg_load on the extracted core then gave 0.8176 mV,
+  as on the schematic.
+
+READY on the drawn core
+  READY came 3.3 us after PD on the extracted core against 2.0 us on the schematic. 441 fF on
+  IM_P cost 0.46 us and 106 fF on arm_b, discharged by about Im/3, about 0.5 us. The
+  comparator and arm stage now run at three and four times Im until READY, so 0.2 pF on every
+  logic node costs 0.36 us of READY at tt instead of 1.1 us (reg_wire block deck). The plan's
+  0.1 us was not reached.
+
+The generator's benches still simulate the schematic core (pending extracted_benches and
+extracted_probe). On the merged extraction, `signoff sim` of wake echoed 12.1 us at tt
+against 8.9 us on the schematic, and at ss_cold the output never came within 1% in 20 us,
+before signoff voided the runs because the wake bench's probe of d (xdut.xcore.xbuf.d) is
+named xdut.xcore.xbuf_d in the extracted core. With every coupling capacitor of Magic's
+extraction moved to ground the extracted wake at tt was 10.85 us, so coupling from switching
+nets into the loop (VSN to the stack 611 fF, VSN to d 513 fF) is most of the gap. reg_load
+and reg_ac on the merged extraction matched the schematic within 3 deg at tt and ss_cold and
+cost 1.1 to 2 times the schematic's CPU time.
 
 Crossing runs
 -------------
@@ -324,7 +352,11 @@ hb_reg     reg_ac              Margin 65.2 to 68.7 deg, OTA gain at least 36.2 d
                                change at most 1.15 mV at every crossing; nothing stopped.
 hb_master  master_wake         BOOST 0.65 us (ff_low) to 1.33 us (ff_rchigh), SLEEP 0.49 to
                                0.86 us after PD; nothing stopped.
-hb_buf     none                Not run at the crossings.
+hb_buf     buf_ac (block)      Phase margin at codes 16, 1024, 16383 and held in boost:
+                               94.7, 48.7, 62.9, 61.6 deg at ff_low; 52.0, 47.3, 67.1,
+                               65.9 deg at ss_rclow; 82.9, 57.6, 68.5, 68.0 deg at
+                               ff_rchigh. Unity gain at code 1024 131, 163 and 105 kHz.
+                               Nothing stopped; the buffer alone, fed by a bench current.
 splitter   split_dc            Codes 16, 1024, 16383: +7.8%, +0.6%, −1.0% at ff_low;
                                −2.0%, −0.9%, −1.1% at ss_rclow; +11.0%, +2.4%, +1.0% at
                                ff_rchigh (the OUT mirror at code 16). Smallest switch

@@ -12,7 +12,7 @@ within microseconds.
             im_spl              ib, ib2 (code x Im/16384; about Im during boost)
  hb_master -------> hb_splitter --------------------------+
    |  Widlar PTAT Im,   R-2R ladder, code switches,        |
-   |  start-up, timer   OUT mirror, boost join             v
+   |  start-up, timer   OUT mirror, boost steering         v
    |                                   +------------------------------------------+
    | im_p, im_n, boost, raise,         | hb_core (drawn)                          |
    | sleep                             |                                          |
@@ -43,7 +43,7 @@ Digital inputs are CMOS levels from VDD.
 | Cell | File | Contents |
 |---|---|---|
 | hb_master | cells/hb_master.spice | Widlar PTAT Im with res_high_po, start-up, power-down, and the wake sequence: power-on hold (SLEEP), boost timer, raise timer |
-| hb_splitter | cells/hb_splitter.spice, typed out by cells/hb_splitter.py | 14-bit MOS R-2R ladder, lvt code switches, OUT mirror, boost join with taper |
+| hb_splitter | cells/hb_splitter.spice, typed out by cells/hb_splitter.py | 14-bit MOS R-2R ladder, lvt pfet code switches on cascoded OUT and DUMP lines, DUMP servo, ladder replica, OUT mirror; BOOST steers every leg to OUT |
 | hb_ref | cells/hb_ref.spice | split-gate reference vnref |
 | hb_reg | cells/hb_reg.spice | 5T OTA with a common-centroid input quad, shunt, holdup, MIM Miller and rail units, latched READY, SSEN sampled at wake |
 | hb_buf | cells/hb_buf.spice | replica, driven cascode at VDREF, servo level shift, width-switched follower, presets and clamp |
@@ -128,7 +128,7 @@ Makefile where missing.
 | Command | What it does |
 |---|---|
 | `make` | installs what is missing and runs the wake bench at tt, printing its figures |
-| `make layout` | draws hb_core into build/layout/hb_core.gds with Magic's device generators |
+| `make layout` | draws hb_core into build/layout/hb_core.gds with Magic's device generators, extracts it and writes the merged netlist build/merged/hb_core.spice (layout/merge_fingers.py) on which the core is signed off |
 | `make test` | what CI runs: the pytest tests, the pending list, and `signoff run` on signoff/henbias.toml and signoff/hb_core.toml, failing on SIGNOFF FAIL or ERROR |
 | `make sim BENCH=accuracy CORNER=ss_cold` | one bench at one corner; an unknown bench or corner stops with an error |
 | `python3 doc/results.py build/signoff/henbias/spec --corner tt --corner ss_cold --corner ff_hot` | the results table above, from the run logs of the last signoff run |
