@@ -100,24 +100,25 @@ Replica leakage under PD
   the presets close only after PD falls and before READY, and idd_pd_na adds the current
   into VDREF to the current from VDD.
 
-Slow settling after boost (open, wake_time)
+Slow settling after boost (first circuit, wake_time)
   The output settles 17 us after boost ends at tt, against 10 us for the whole wake. Cause:
   in boost d is pushed above VDREF, and it returns through the lead and coupling
-  capacitors at the code current only. Listed.
+  capacitors at the code current only. The rebuilt buffer's driven cascode holds d (C2).
 
-Start-up on a supply ramp (open, startup_ramp)
+Start-up on a supply ramp (first circuit, startup_ramp)
   Thirty microseconds after a 10 us supply ramp with PD low the output is 92% low at tt.
-  Listed.
+  SLEEP and the rebuilt buffer mended it (Supply ramp (C3)).
 
-x below its window with SSEN at 0 (open, function_ssen_off, startup_ssen_off)
+x below its window with SSEN at 0 (first circuit, function_ssen_off, startup_ssen_off)
   With SSEN at 0, x ends boost at 0.645 V, below its window, and the output is 43% high at
-  25 us (73% low after a supply ramp). Listed.
+  25 us (73% low after a supply ramp). See Unshifted mode below.
 
-No operating point at ss_cold (open, every row at ss_cold)
-  No bench converges at ss_cold. x, d and the follower gate float under PD, and the
-  reference with the regulator needed a transient operating point in block runs. Listed.
+No operating point at ss_cold (first circuit)
+  No bench converged at ss_cold. x, d and the follower gate floated under PD, and the
+  reference with the regulator needed a transient operating point in block runs. See
+  Floating nodes under PD below for where it stands.
 
-Buffer false states (open, accuracy, buf_pm, mismatch_cv, ssen_code1)
+Buffer false states (first circuit; accuracy, buf_pm, mismatch_cv, ssen_code1)
   At ff_hot the accuracy bench finds x at VDD and the output far below its code current at
   every code from 16 to 4096 (−72% at code 16, −99.5% from code 1023 to 2048, −89% at
   4096); codes 8191 and 8192 are right (−3.5% and −2.2%). At tt, 0 C, code 1 (ssen bench),
@@ -126,17 +127,20 @@ Buffer false states (open, accuracy, buf_pm, mismatch_cv, ssen_code1)
   traced yet. At tt, 0 C the operating point of the ssen bench converged only by ngspice's
   transient fallback, after gmin and source stepping failed (whole signoff run of commit
   32f8c33), so that state may be where the fallback leaves the circuit rather than where it
-  settles from a wake. Listed.
+  settles from a wake. The rebuilt buffer finds the wanted state at every accuracy code at
+  every corner in the whole run of this round; code 1 at ss_cold, 27 C is still open.
 
-Splitter at ss_cold (open, accuracy)
+Splitter at ss_cold (first circuit, accuracy)
   A block run of the splitter at ss_cold gave 0.06 V of overdrive on the code switches
   against the 0.3 V planned, code 16 at +9.2%, the master's split copy 2.5% low, and a
-  timer current of 0.375 uA against the 0.13 uA planned. Listed under accuracy.
+  timer current of 0.375 uA against the 0.13 uA planned. Mended by the new splitter (see
+  Splitter overdrive (C6)).
 
-Regulator Miller capacitor (open, reg_pm and wake_time)
+Regulator Miller capacitor (first circuit, reg_pm and wake_time)
   With 2 pF of Miller capacitance the regulator's unity-gain frequency is 0.24 MHz at tt
   (reg_ac), and in a block run of the regulator a change of SSEN from 0 to 1 overshot VSN
-  to 0.54 V. Listed.
+  to 0.54 V. The hand-written regulator has four 0.5 pF Miller units and meets reg_pm at
+  every corner.
 
 Window of x at the corners
   The plan's main risk (R12) asks for accuracy at code 16 at ff_hot and at code 8192 at
@@ -204,11 +208,13 @@ End of boost (boost_error and wake_time)
   starved delay from PD, and a res_high_po from boost_b onto 0.97 pF on VSN feeds VSN a
   decaying current as boost ends. boost_error −13.2%, +9.3% and −49.8% at tt, ss_cold and
   ff_hot on that cut (`signoff sim` wake, schematic, old splitter). At ff_hot the stack's
-  replica diode works at a drain voltage near 0.3 V while the replica sits near 0.55 V, so
-  the preset lands 2 to 4 times above the boost current and the 0.78 us boost is too short to
-  remove it. Open at ff_hot, listed.
+  replica diode worked at a drain voltage near 0.35 V while the replica sits at 0.9 V, and a
+  finger copied from such a diode reads 2.15 times high at ff_hot (buf_replica_drain block
+  deck), so the preset landed far above the boost current and the 0.78 us boost was too short
+  to remove it. Fixed by a stack replica of twice the width with six Im of fast current:
+  boost_error within 13.3% at every corner in the whole run.
 
-Unshifted mode (open, function_ssen_off and startup_ssen_off)
+Unshifted mode (function_ssen_off and startup_ssen_off)
   With SSEN at 0 the follower gate sits near 0.35 to 0.45 V, below the servo's tail (0.7 to
   0.8 V), so the servo's reference device conducts backwards and ties the follower gate to
   the pair. At ff_hot x then collapses onto d and the output is +43% to +81% high. A servo
@@ -216,7 +222,11 @@ Unshifted mode (open, function_ssen_off and startup_ssen_off)
   +0.99% at tt, ff_hot, ss_cold) but lost the operating point under signoff's ngspice
   settings at low codes (accuracy at codes 16 and 32 at tt, buf_ac at ss_cold code 16), so it
   was not kept. The same reverse conduction is the likely cause of the code 1 state, where the
-  follower gate sits near 0.55 V at ff. Listed.
+  follower gate sits near 0.55 V at ff. Fixed: an lvt diode between the servo's reference
+  device and the follower gate, so a follower gate below the servo tail cannot pull the tail
+  into it. function_ssen_off +5.1% and startup_ssen_off +4.3% at ff_hot (whole run). With
+  SSEN at 0 the servo can only source into the follower gate, so the operating point at tt
+  reads about 15% high while the woken transient ends at +2.7%; no row judges that state.
 
 Supply ramp (C3)
   The power-on hold (SLEEP) in hb_master keeps the splitter and core in their power-down
@@ -230,9 +240,26 @@ Floating nodes under PD (C4)
   hb_ref's series half-current devices and PD switch left nodes floating under PD, and ref
   plus bias lines had no operating point at ss_cold. Fixed: one long pfet. The splitter's
   ladder floated under PD too; fixed by turning it fully on with every node at VSS. The
-  whole generator still needs ngspice's transient operating point at ss_cold: op-only decks
-  with blocks removed converge only with master and bias lines alone, so the splitter under
-  SLEEP together with the master is where it stops. Not traced further. Listed.
+  whole generator still needed ngspice's transient operating point at ss_cold. Op-only decks
+  first pointed at the splitter, but they had been built from an old run folder; rebuilt
+  from the current cells they converge without hb_reg and fail with hb_reg alone. Under PD
+  the regulator's switched supply opens and the nodes below it hang between off pfets whose
+  gates sit on VBP = VDD. Fixed in hb_reg: pfets pull the supply side to VDD and nfets pull
+  the tails to VSS while asleep (13 pA at tt, 89 pA at ff_hot in the reg_pd block deck). The
+  wake bench at ss_cold now finds its operating point with SSEN at 1 and 0.
+
+Mismatch sample 28
+  Sample 28 of the 30 at code 64, tt, read 3.09 times its code current, the only sample whose
+  operating point needed the transient fallback, so the CV was 0.362 (0.0895 over the other
+  29). Any one further nodeset, even on v(vdd), let gmin stepping converge to the normal
+  state, so that failure was fragile rather than held by one node. With the new splitter
+  every sample converges and the CV is 0.071 (whole run).
+
+Block runs without signoff's start-up file
+  signoff runs ngspice with a start-up file that sets ngbehavior=hsa and ng_nomodcheck. Block
+  runs made without it converged where signoff's runs of the same deck failed (accuracy at tt,
+  code 16), so convergence figures from those runs were not trusted. Block runs now use the
+  same start-up file.
 
 Splitter overdrive (C6)
   The first splitter's code switches had −0.10 to −0.26 V of overdrive against 0.3 V, DUMP
@@ -275,8 +302,10 @@ SSEN while awake (C10)
 
 Power-down current at ff_hot (open, supply_pd stretch)
   The whole generator drew 59.8 nA at ff_hot. A 0.15 um inverter in the core's bias section
-  drew 21 nA alone; it is now 0.5 um. Regulator and reference now draw 51 pA, master and
-  splitter 0.96 nA, the buffer 10 nA in its own block run. About 20 nA is not located.
+  drew 21 nA alone; it is now 0.5 um. In the whole run of this round the generator draws
+  20.57 nA at ff_hot against the stretch limit of 20 nA (0.05 nA at ss_cold). The two lvt line
+  cascodes of the new splitter add about 2.6 nA with VDD across them, and the buffer's lvt
+  preset devices about 5 nA. Listed as a missed stretch row.
 
 MIM units above 30 um
   The kit's MIM generator draws at most 30 um a side, and the first rebuilt buffer had 34 and
@@ -368,12 +397,31 @@ splitter   split_dc            Codes 16, 1024, 16383: +7.8%, +0.6%, −1.0% at f
 Run times
 ---------
 
-The whole schematic run `signoff run signoff/henbias.toml` at three corners took about
-10 minutes of wall time on 8 cores; `signoff run signoff/hb_core.toml`, with Magic and
-KLayout DRC, LVS, extraction and six core_reg_ac runs on the extracted core, about 8
-minutes. The CPU time of each bench at each corner was not recorded this round. The whole of
-`bash .ci/run` on a fresh clone beside the shared folder, with an empty HOME, took 10 minutes
-and ended in SIGNOFF OPEN for both configurations.
+Time of each bench at each corner in the whole schematic run `signoff run
+signoff/henbias.toml` of this round, summed over its runs (mismatch samples only at tt, so
+accuracy runs 43 decks at tt and 13 elsewhere). Each ngspice run uses one thread, and the
+time of a run is taken from its folder's files (deck written, log closed), with eight runs
+at once on 8 cores, so it is near the run's CPU time and includes sharing the machine.
+
+===========  =====  =======  =======  =======
+Bench        Runs   tt       ss_cold  ff_hot
+===========  =====  =======  =======  =======
+accuracy     43/13  798 s    298 s    232 s
+buf_ac       4      96 s     126 s    73 s
+reg_ac       5      53 s     53 s     50 s
+reg_load     1      12 s     13 s     10 s
+reg_release  1      22 s     23 s     20 s
+reg_step     1      17 s     19 s     13 s
+ssen         3      14 s     24 s     14 s
+ssen_change  1      33 s     28 s     32 s
+startup      2      69 s     66 s     69 s
+wake         2      58 s     54 s     57 s
+===========  =====  =======  =======  =======
+
+The runs add up to 41 minutes; the whole run took 5 min 23 s of wall time for its spec
+check. `signoff run signoff/hb_core.toml` (DRC, LVS, extraction and six core_reg_ac runs on
+the merged extraction, 19 s, 12 s and 3 s a run at tt, ss_cold and ff_hot) took 1 min 10 s.
+The CI time of the final run is in the README.
 
 Attempts at missed limits
 -------------------------
@@ -384,27 +432,49 @@ recorded attempts. The attempts recorded so far, each on the schematic:
 ==================  ========  ==============================================================
 Row                 Attempts  What was tried and what it gave
 ==================  ========  ==============================================================
-wake_time           3         1. Second cut of hb_buf (servo level shift, coupling and lead
+wake_time           5         1. Second cut of hb_buf (servo level shift, coupling and lead
                               capacitors): 20.0 us at tt, wake bench, commit 201648d.
                               2. Driven cascode, width-switched follower, presets at boost
-                              levels: 13.5 us at tt (READY 4.4 us after PD, because the
-                              buffer loaded VSN before READY), `signoff sim` wake.
+                              levels: 13.5 us at tt (READY 4.4 us after PD), `signoff sim`.
                               3. VBIAS only clamped to VSS before READY: 9.75 us at tt,
-                              `signoff sim` wake, schematic. The end of boost is still slow
-                              (boost_error +346% at tt); other corners in the README run.
+                              14.9 us at ss_cold (whole run).
+                              4. End of boost mended (cancel on the switch line, wide
+                              follower idling, fast presets, VSN hand-off): 8.90, 11.40,
+                              9.29 us at tt, ss_cold, ff_hot (`signoff sim` wake). Sixteen
+                              variants of this step are in the buffer's block-run records,
+                              from 10.1 to 18.6 us at ss_cold.
+                              5. Stack replica at twice the width with six Im of fast
+                              current, and hb_reg's READY path at three to four times Im:
+                              8.9, 10.76, 7.7 us (whole run). At ss_cold READY comes 2.8 us
+                              after PD and the splitter's OUT mirror recovers from boost with
+                              a time constant of about 1 us, so the output rings to +87%
+                              before it settles. Cancel capacitors of 0 to 200 fF and seven
+                              stack variants gave 10.4 to 13.0 us. Listed with 10.76 us.
 startup_ramp        2         1. Power-on hold SLEEP in hb_master: −93% at tt with the old
-                              buffer. 2. With the rebuilt buffer: −1.65%, −0.69%, −2.97% at
-                              tt, ss_cold, ff_hot (`signoff sim` startup, schematic).
-function_ssen_off,  2         1. READY at once with SSEN at 0: +43% at tt. 2. Rebuilt buffer:
-startup_ssen_off              +15.3% after wake at tt; +19.6% (tt) and +64% (ff_hot) after a
-                              ramp. The level shift has no range for VBIAS 0.3 V lower.
-every row at        2         1. Floating nodes under PD removed in hb_ref and hb_splitter.
-ss_cold                       2. Op-only decks with blocks removed locate the remaining
-                              failure at the splitter under SLEEP with the master. Open.
-accuracy (C6)       4         Four splitter structures (design failures above); the last
-                              meets overdrive and the split copy at tt and ff_hot and fails
-                              at ss_cold. Not merged.
-buf_pm,             1         The rebuilt buffer (design failures above); figures in the
-boost_error, ssen             README run. Not worked on further yet.
-rows, mismatch_cv
+                              buffer. 2. With the rebuilt buffer: met at every corner.
+function_ssen_off,  4         1. READY at once with SSEN at 0: +43% at tt. 2. Rebuilt buffer:
+startup_ssen_off              +39.4% and +64.1% at ff_hot. 3. A servo whose output meets only
+                              mirrors: met, but operating points lost at low codes; not kept.
+                              4. An lvt diode between the servo's reference device and the
+                              follower gate: +5.1% and +4.3% at ff_hot (whole run), met.
+boost_error         16        Listed with the end of boost above; met from the fourth wake
+                              attempt on (−13.3% at ss_cold in the whole run).
+every row at        4         1. Floating nodes under PD removed in hb_ref and hb_splitter.
+ss_cold                       2. Op-only decks located the remaining failure (first taken
+                              for the splitter, then traced to hb_reg's switched supply).
+                              3. hb_reg parks every node of its switched supply under PD:
+                              wake at ss_cold finds its operating point. 4. The merged
+                              extraction finds core_reg_ac's. Three runs at ss_cold still
+                              need the fallback (transient_operating_point).
+accuracy (C6)       5         Four splitter structures failed at ss_cold; the fifth (lvt pfet
+                              switches on cascoded lines) meets 0.3 V of overdrive.
+ssen_code1,         3         1. Rebuilt buffer: 0.99 to 288. 2. New splitter: 0.97 at tt,
+ssen_below_off                27 C. 3. Servo diode: 0.94 to 1.07 at five points and 487 at
+                              ss_cold, 27 C, where the operating point needs the fallback.
+                              ssen_below_off met (20.3 at tt).
+buf_pm              2         1. Rebuilt buffer: 43.1 deg at ss_cold, code 16. 2. A 1.6 pF
+                              unit on x below code 1024: met, worst 45.9 deg (ff_hot, code
+                              1024).
+mismatch_cv         1         Sample 28 needed the transient fallback and read 3.09; with the
+                              new splitter every sample converges and the CV is 0.071.
 ==================  ========  ==============================================================

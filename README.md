@@ -108,8 +108,8 @@ do not show the circuit's DC state: wake at ss_cold (SSEN 1 and 0), ssen at tt 0
 ss_cold 0 and 27 C and ff_hot 0 C, and one of the 30 mismatch samples.
 
 A code step from 1024 to 1023 while awake (code_step bench, `signoff sim` at tt, schematic)
-moves the output by at most 11.8% of its final value, and it is back within 0.5% after
-4.8 us. A change of SSEN from 1 to 0 and back while awake (ssen_change) leaves the output
+moves the output by at most 14.8% of its final value, and it is back within 0.5% after
+6.4 us. A change of SSEN from 1 to 0 and back while awake (ssen_change) leaves the output
 within 0.0001%.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in
