@@ -198,7 +198,8 @@ in the design notes is named.
      - blocks wake_time
      - d held by the driven cascode from the release on.
      - wake prints d_excursion_mv
-     - 81 mV at tt after the second buffer round (wake, `signoff sim`).
+     - 88 mV at tt and 141 mV at ss_cold after the third buffer round (wake, `signoff sim`);
+       not held within 50 mV.
    * - C3
      - On a supply ramp boost ran before the splitter carried Im, and the output was 92% low.
      - blocks startup_ramp
@@ -209,10 +210,11 @@ in the design notes is named.
    * - C4
      - No bench found an operating point at ss_cold.
      - blocks every row at ss_cold
-     - Floating nodes under PD removed in hb_ref and the splitter.
+     - Floating nodes under PD removed in hb_ref and the splitter; every node of hb_reg's
+       switched supply parked under PD; the core signed off on a merged extraction.
      - every bench at ss_cold
-     - Still open: the whole generator needs ngspice's transient operating point at
-       ss_cold. Listed.
+     - Every bench converges at ss_cold except accuracy at code 8191, buf_ac at code 16383
+       and ssen at 27 C, which still need the transient operating point. Listed.
    * - C5
      - The buffer had several DC equilibria.
      - blocks accuracy, ssen_code1, mismatch_cv
@@ -222,21 +224,22 @@ in the design notes is named.
    * - C6
      - Code switches had 0.06 V of overdrive at ss_cold against 0.3 V.
      - risks accuracy
-     - Not fixed; four structures tried (design notes).
-     - split_dc block runs
-     - Still −0.10 to −0.26 V of overdrive. Listed.
+     - lvt pfet switches on cascoded OUT and DUMP lines, DUMP servo, ladder replica.
+     - accuracy prints the smallest overdrive; own row switch_overdrive
+     - Smallest overdrive 0.397 V at ss_cold, code 8191 (whole run).
    * - C7
      - With SSEN at 0, x fell below its window.
      - blocks the unshifted mode
-     - Not fixed: the level shift has no range for VBIAS 0.3 V lower.
+     - An lvt diode between the servo's reference device and the follower gate.
      - own rows function_ssen_off, startup_ssen_off
-     - See the README table. Listed.
+     - Met at every corner: +5.1% and +4.3% at ff_hot (whole run). With SSEN at 0 the
+       operating point still reads about 15% high at tt against +2.7% after a wake.
    * - C8
      - 59.8 nA under PD at ff_hot.
      - stretch supply_pd
      - 0.15 um inverter in the core's bias section lengthened; ref and reg 51 pA.
      - wake prints idd_pd_na
-     - See the README table (supply_pd).
+     - 20.57 nA at ff_hot against 20 nA (whole run): missed stretch row.
    * - C9
      - hb_reg and hb_master were scripts; the sequencing was spread over three cells.
      - minor
@@ -257,7 +260,7 @@ in the design notes is named.
      - Open code-switched units leave their bottom plate floating, so closing them puts
        no charge on x.
      - own bench code_step
-     - See the README (code_step figures).
+     - 14.8% peak, back within 0.5% after 6.4 us at tt (code_step, `signoff sim`).
    * - R17
      - The boosted loop could ring through the boost.
      - risks wake_time
@@ -269,7 +272,9 @@ in the design notes is named.
      - risks buf_pm
      - Units on CODE11 to CODE13 sized for the top code of their range.
      - buf_ac at codes 2047, 4095, 8191, 16383
-     - Codes 2047 to 8191 were not run.
+     - 38.9, 44.0, 48.8 deg at tt, 43.1, 47.4, 52.0 deg at ss_cold and 33.6, 39.7,
+       45.4 deg at ff_hot at codes 2047, 4095, 8191 (`signoff sim` buf_ac). Missed at 2047
+       and 4095; own row buf_pm_codes, listed.
    * - R19
      - A follower with its body on VSS lacks headroom at ss_cold, code 16383.
      - risks accuracy at ss_cold
@@ -296,7 +301,8 @@ in the design notes is named.
      - Follower width switched at constant current; a small capacitor returns the charge
        through the replica's gate-drain overlap.
      - wake prints boost_error_pct; own row boost_error
-     - Still open: VBIAS needs about 2 us to fall after boost. Listed.
+     - boost_error within 13.3% at every corner (whole run) after the wide follower idles
+       while open and the cancel capacitor moved to the switch line.
    * - R24
      - A servo on d leaves a tail.
      - blocks wake_op
