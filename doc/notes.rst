@@ -288,6 +288,18 @@ Boost join after the new splitter
   gone. At ss_cold IB still dips after boost because OUT must fall about 0.1 V at the code
   current.
 
+Buffer margin between the switched ranges (open, buf_pm_codes)
+  buf_ac at codes 2047, 4095 and 8191 (`signoff sim`, schematic, run once outside the whole
+  run) gave 38.9, 44.0 and 48.8 deg at tt, 43.1, 47.4 and 52.0 deg at ss_cold and 33.6, 39.7
+  and 45.4 deg at ff_hot. Codes 1025 to 2047 switch no unit onto x, so at code 2047 the loop
+  crosses at 343 kHz at ff_hot against about 180 kHz at code 1024, where the margin is already
+  45.9 deg. A unit on CODE10 would take code 1024 below the 100 kHz of buf_ugf_1024 at
+  ss_cold (107.5 kHz now), and units decoded from lower bits still leave the loop up to 1.5
+  times faster within a range, so the margin itself must grow at higher unity-gain
+  frequencies. Not worked on yet. The own row buf_pm_codes judges these codes and is listed.
+  Some of these runs at ss_cold (code 8191, and held in boost at 4095 and 8191) needed the
+  transient operating point.
+
 OUT mirror at ff_hot, code 16 (open, inside the accuracy limit)
   At 1.3 nA and 70 C the OUT mirror diode has 87 mV of source-gate voltage, under 4 Vt, so it
   is not saturated and code 16 reads +7.4% in split_dc (+7.85% in accuracy at ff_hot). A wider
