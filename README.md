@@ -64,48 +64,55 @@ change from 0 to 1 takes effect at once, and the output then needs a new PD cycl
 ## Results
 
 Every figure in the table is from the schematic, from one whole run, `signoff run
-signoff/henbias.toml`, on the cells of the commit that added this table; the table was typed
-out from that run's logs by `python3 doc/results.py build/signoff/henbias/spec --corner tt
---corner ss_cold --corner ff_hot`. Each row gives its worst figure over the three corners
-and the run folder it came from; mismatch_cv is the spread of 30 Monte Carlo samples at tt.
-"no value" means at least one of the row's runs printed nothing, which at ss_cold is the
-rule: the whole generator still needs ngspice's transient operating point there. The drawn
-core is judged in its own run, `signoff run signoff/hb_core.toml`: DRC clean, LVS matched,
-and core_reg_pm 60.2 deg at ff_hot and 62.2 deg at tt on the extracted netlist, with no
-operating point at ss_cold. The generator's benches do not simulate the extracted core yet
-(doc/notes.rst, Drawn core).
+signoff/henbias.toml`, on the cells of commit 68980fe; the table was typed out from that
+run's logs by `python3 doc/results.py build/signoff/henbias/spec --corner tt --corner ss_cold
+--corner ff_hot`. Each row gives its worst figure over the three corners and the run folder
+it came from; mismatch_cv is the spread of 30 Monte Carlo samples at tt. The row
+buf_pm_codes was added after that run; its figure, 33.6 deg at ff_hot and code 2047, is from
+`signoff sim signoff/henbias.toml buf_ac --at code=2047,4095,8191` on the same cells.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt | -15 to 15 % | -1.716 % | tt | met |
-| function | -15 to 15 % | -2.854 % | ff_hot | met |
-| wake_time | at most 10 us | 14.91 us | ss_cold | missed |
-| startup_ramp | -15 to 15 % | -2.469 % | ff_hot | met |
-| reg_pm | at least 50 deg | 59.53 deg | ff_hot_iload_1n | met |
+| function_tt | -15 to 15 % | 0.7906 % | tt | met |
+| function | -15 to 15 % | 0.7906 % | tt | met |
+| wake_time | at most 10 us | 10.76 us | ss_cold | missed |
+| startup_ramp | -15 to 15 % | 0.786 % | ff_hot | met |
+| reg_pm | at least 50 deg | 56.65 deg | ff_hot_iload_1n | met |
 | reg_load | -3 to 3 mV | 0.8642 mV | ss_cold | met |
-| reg_step | at most 5 us | 2.192 us | ss_cold | met |
-| buf_pm | at least 45 deg | 43.05 deg | ss_cold_code_16 | missed |
-| accuracy | -15 to 15 % | 7.095 % | ss_cold_code_16 | met |
-| ssen_code1 | 0.5 to 2 | 287.8 | ss_cold_temp_27 | missed |
-| ssen_below_off | at least 10 | 0.1002 | tt_temp_27 | missed |
-| mismatch_cv | at most 0.1 | 0.362 | tt_code_64 | missed |
-| supply_active | at most 20 uA | 12.79 uA | tt | met |
+| reg_step | at most 5 us | 2.212 us | ss_cold | met |
+| buf_pm | at least 45 deg | 45.87 deg | ff_hot_code_1024 | met |
+| accuracy | -15 to 15 % | 8.368 % | ff_hot_code_16 | met |
+| ssen_code1 | 0.5 to 2 | 486.7 | ss_cold_temp_27 | missed |
+| ssen_below_off | at least 10 | 20.31 | tt_temp_27 | met |
+| mismatch_cv | at most 0.1 | 0.07086 | tt_code_64 | met |
+| supply_active | at most 20 uA | 13.18 uA | tt | met |
 | model_wake | -20 to 20 % | no value | tt, ss_cold, ff_hot | not measured |
 | model_accuracy | at most 15 % | no value | tt, ss_cold, ff_hot | not measured |
 | ssen_code1_hot | 0.5 to 2 | 5.772 | ss_cold_temp_70 | missed (stretch) |
-| supply_pd | at most 20 nA | 10.31 nA | ff_hot | met (stretch) |
-| function_ssen_off | -15 to 15 % | 39.37 % | ff_hot_ssen_0 | missed |
-| startup_ssen_off | -15 to 15 % | 64.13 % | ff_hot_ssen_0 | missed |
+| supply_pd | at most 20 nA | 20.57 nA | ff_hot | missed (stretch) |
+| function_ssen_off | -15 to 15 % | 5.088 % | ff_hot_ssen_0 | met |
+| startup_ssen_off | -15 to 15 % | 4.284 % | ff_hot_ssen_0 | met |
 | ready_held | at least 0.9 | 1 | ff_hot | met |
-| buf_ugf_1024 | at least 100 kHz | 108.6 kHz | ss_cold_code_1024 | met |
-| buf_pm_boost | at least 45 deg | 46.66 deg | ff_hot_boost_1_code_1024 | met |
-| boost_error | -20 to 20 % | 387 % | tt | missed |
-| wake_op | -1 to 1 % | -0.7145 % | ss_cold | met |
-| ssen_awake | at most 1 % | 4.886e-05 % | tt | met |
+| buf_ugf_1024 | at least 100 kHz | 107.5 kHz | ss_cold_code_1024 | met |
+| buf_pm_boost | at least 45 deg | 47.52 deg | ff_hot_boost_1_code_1024 | met |
+| boost_error | -20 to 20 % | -13.29 % | ss_cold | met |
+| wake_op | -1 to 1 % | -0.09575 % | tt | met |
+| ssen_awake | at most 1 % | 3.187e-05 % | tt | met |
+| switch_overdrive | at least 0.3 V | 0.3969 V | ss_cold_code_8191 | met |
+| buf_pm_codes | at least 45 deg | 33.64 deg | ff_hot_code_2047 | missed |
 
-Operating points that needed ngspice's transient fallback in that run, so their figures
-do not show the circuit's DC state: wake at ss_cold (SSEN 1 and 0), ssen at tt 0 and 27 C,
-ss_cold 0 and 27 C and ff_hot 0 C, and one of the 30 mismatch samples.
+Three operating points of that run needed ngspice's transient fallback, so their figures do
+not show the circuit's DC state: accuracy at ss_cold and code 8191 (−1.02%), buf_ac at
+ss_cold and code 16383, and ssen at ss_cold and 27 C (ssen_code1 487). Each of the three
+converges by gmin stepping when the temperature is moved by 0.01 C (ssen_code1 then reads
+0.993), so the stepping is fragile there (doc/notes.rst).
+
+The drawn core is judged in its own run, `signoff run signoff/hb_core.toml`, on the same
+commit: Magic and KLayout DRC clean, LVS matched, 0.342 mm2, and core_reg_pm 55.5, 57.3 and
+53.4 deg at tt, ss_cold and ff_hot (1 nA load) on the extracted core, with the replica and
+stack fingers merged into m = N devices by layout/merge_fingers.py. The generator's benches
+do not simulate the extracted core yet. On it, the wake bench at tt echoed 12.1 us against
+8.9 us on the schematic before signoff voided the run (doc/notes.rst, Drawn core), so wake_time is not met on the extracted core.
 
 A code step from 1024 to 1023 while awake (code_step bench, `signoff sim` at tt, schematic)
 moves the output by at most 14.8% of its final value, and it is back within 0.5% after
