@@ -104,9 +104,22 @@ def extent(boxes):
             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+def run_generators(holder, generators, pitch):
+    """Places each kit generator in a holder cell, pitch um apart, and returns the generated
+    cells' names in the same order."""
+    lines = ["load %s -silent" % holder]
+    for index, generator in enumerate(generators):
+        lines += ["box %dum 0 %dum 0" % (index * pitch, index * pitch),
+                  "magic::gencell sky130::sky130_fd_pr__" + generator]
+    magic("\n".join(lines + ["save " + holder, "writeall force"]), holder)
+    words = (OUT / (holder + ".mag")).read_text().split()
+    names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
+    return [names[generator.split()[1]] for generator in generators]
+
+
 def generate(keys):
     """One generated cell for each model and size; returns their names and pin places."""
-    lines = ["load devices -silent"]
+    generators = []
     for index, (model, w, l) in enumerate(keys):
         if model.startswith("res"):
             # segments of a length on the 10 nm grid, or the snake leaves slivers
@@ -118,14 +131,11 @@ def generate(keys):
             generator = "%s k%d w %g l %g" % (model, index, w, l)
         else:
             generator = "%s k%d w %g l %g nf 1 botc 0" % (model, index, w, l)
-        lines += ["box %dum 0 %dum 0" % (index * 60, index * 60),
-                  "magic::gencell sky130::sky130_fd_pr__" + generator]
-    magic("\n".join(lines + ["save devices", "writeall force"]), "devices")
-    words = (OUT / "devices.mag").read_text().split()
-    names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
+        generators.append(generator)
+    names = run_generators("devices", generators, 60)
     cells = {}
     for index, key in enumerate(keys):
-        cell = names["k%d" % index]
+        cell = names[index]
         layers = layers_of(OUT / (cell + ".mag"))
         if key[0].startswith("cap"):
             m4 = layers["metal4"]
@@ -160,17 +170,12 @@ def generate_rows(devices):
     keeps the deep n-well's ring clear of the row's p-well."""
     if not devices:
         return {}
-    lines = ["load rows -silent"]
-    for index, d in enumerate(devices):
-        lines += ["box %dum 0 %dum 0" % (index * 300, index * 300),
-                  "magic::gencell sky130::sky130_fd_pr__%s g%d w %g l %g nf %d botc 0"
-                  % (d["model"], index, d["w"], d["l"], d["m"])]
-    magic("\n".join(lines + ["save rows", "writeall force"]), "rows")
-    words = (OUT / "rows.mag").read_text().split()
-    names = {words[i + 2]: words[i + 1] for i, word in enumerate(words) if word == "use"}
+    generators = ["%s g%d w %g l %g nf %d botc 0" % (d["model"], index, d["w"], d["l"], d["m"])
+                  for index, d in enumerate(devices)]
+    names = run_generators("rows", generators, 300)
     rows = {}
     for index, d in enumerate(devices):
-        cell = names["g%d" % index]
+        cell = names[index]
         layers = layers_of(OUT / (cell + ".mag"))
         contacts = layers["polycont"]
         rows[d["row"]] = {
