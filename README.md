@@ -143,3 +143,7 @@ Makefile where missing.
 Benches are plain ngspice decks in benches/, one for each bench of the configuration, with
 shared stimulus in benches/drive.inc. Every run uses gmin = 1e-15 and gear integration
 (signoff/henbias.toml).
+
+On a fresh clone of commit 2e43bd8 with an empty HOME, `bash .ci/run` took 6 min 43 s on
+8 cores: 28 tests passed, signoff/henbias.toml ended in SIGNOFF OPEN and signoff/hb_core.toml
+in SIGNOFF PASS.
