@@ -312,6 +312,23 @@ SSEN while awake (C10)
   awake is ignored until the next PD, a rise takes effect at once. ssen_change (1 to 0 to 1
   while awake, tt) leaves the output within 0.07%.
 
+Bit decoder of the overdrive print
+  The first overdrive print in the accuracy bench took each code bit as floor(code/2^k) −
+  2 floor(code/2^(k+1)), which read bit 0 of code 1023 as 0 under signoff's ngspice, so it
+  judged an off switch and printed −1.19 V at codes 1023 and 4095 at ss_cold. Fixed: the
+  code is rounded once and halved bit by bit, in the accuracy bench and in split_dc.
+
+Parks of the regulator's supply with SSEN at 0
+  The first parks of hb_reg's switched supply were gated by the whole off state. With SSEN at
+  0 and PD low VBP is live, so a parked supply fed the holdup and the wake at tt drew 17.84 uA
+  against 10.58 uA. Fixed: the parks are gated by awake only (reg5 block runs, `signoff sim`
+  wake, schematic).
+
+Servo tail under PD
+  A buffer cut with its servo tail on VDREF under PD drew 6 to 15 uA while asleep (wake,
+  `signoff sim`, schematic). Fixed: the tail rests on VSS under PD, where the reference device
+  cannot conduct into the follower gate.
+
 Power-down current at ff_hot (open, supply_pd stretch)
   The whole generator drew 59.8 nA at ff_hot. A 0.15 um inverter in the core's bias section
   drew 21 nA alone; it is now 0.5 um. In the whole run of this round the generator draws
@@ -471,13 +488,17 @@ startup_ssen_off              +39.4% and +64.1% at ff_hot. 3. A servo whose outp
                               follower gate: +5.1% and +4.3% at ff_hot (whole run), met.
 boost_error         16        Listed with the end of boost above; met from the fourth wake
                               attempt on (−13.3% at ss_cold in the whole run).
-every row at        4         1. Floating nodes under PD removed in hb_ref and hb_splitter.
+every row at        5         1. Floating nodes under PD removed in hb_ref and hb_splitter.
 ss_cold                       2. Op-only decks located the remaining failure (first taken
                               for the splitter, then traced to hb_reg's switched supply).
                               3. hb_reg parks every node of its switched supply under PD:
                               wake at ss_cold finds its operating point. 4. The merged
-                              extraction finds core_reg_ac's. Three runs at ss_cold still
-                              need the fallback (transient_operating_point).
+                              extraction finds core_reg_ac's. 5. The stack preset held at
+                              VSS whenever the presets are off: accuracy and buf_ac converged
+                              at their points, ssen at 27 C did not, and boost_error at
+                              ss_cold fell to −38.2% (`signoff sim` wake); not kept. Four runs
+                              at ss_cold still need the fallback, and each flips with 0.01 C of
+                              temperature (transient_operating_point).
 accuracy (C6)       5         Four splitter structures failed at ss_cold; the fifth (lvt pfet
                               switches on cascoded lines) meets 0.3 V of overdrive.
 ssen_code1,         3         1. Rebuilt buffer: 0.99 to 288. 2. New splitter: 0.97 at tt,

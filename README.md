@@ -106,6 +106,8 @@ not show the circuit's DC state: accuracy at ss_cold and code 8191 (−1.02%), b
 ss_cold and code 16383, and ssen at ss_cold and 27 C (ssen_code1 487). Each of the three
 converges by gmin stepping when the temperature is moved by 0.01 C (ssen_code1 then reads
 0.993), so the stepping is fragile there (doc/notes.rst).
+The CI run named below also found buf_ac at ss_cold and code 8191, a point of
+buf_pm_codes, in the fallback.
 
 The drawn core is judged in its own run, `signoff run signoff/hb_core.toml`, on the same
 commit: Magic and KLayout DRC clean, LVS matched, 0.342 mm2, and core_reg_pm 55.5, 57.3 and
