@@ -232,8 +232,10 @@ in the design notes is named.
      - blocks the unshifted mode
      - An lvt diode between the servo's reference device and the follower gate.
      - own rows function_ssen_off, startup_ssen_off
-     - Met at every corner: +5.1% and +4.3% at ff_hot (whole run). With SSEN at 0 the
-       operating point still reads about 15% high at tt against +2.7% after a wake.
+     - Met at the bench's reading time at every corner: +5.1% and +4.3% at ff_hot (whole
+       run). With SSEN at 0 the output keeps drifting upward for milliseconds after a wake
+       and passes 15% at ff_hot before it settles, so function_ssen_off fails at steady
+       state. The operating point reads about 15% high at tt against +2.7% after a wake.
    * - C8
      - 59.8 nA under PD at ff_hot.
      - stretch supply_pd
@@ -260,7 +262,10 @@ in the design notes is named.
      - Open code-switched units leave their bottom plate floating, so closing them puts
        no charge on x.
      - own bench code_step
-     - 14.8% peak, back within 0.5% after 6.4 us at tt (code_step, `signoff sim`).
+     - 14.8% peak, back within 0.5% after 6.4 us at tt (code_step, `signoff sim`), from the
+       awake operating point only. After a real wake a step from 1024 or above to below 1024
+       drives the output below zero, because the CODE10 unit floats through the wake. The
+       code is to be set under PD.
    * - R17
      - The boosted loop could ring through the boost.
      - risks wake_time

@@ -6,7 +6,8 @@ Im/16384 with Im = 1 uA, down to 61 pA. The output device's source sits on a shi
 VSN, held near 300 mV by a shunt regulator whose only capacitors are on-chip MIM, so its gate
 can be driven below its source and the current can go below the device's own off current.
 With no off-chip capacitor the generator can be powered down between frames and woken
-within microseconds.
+within microseconds at code 1024; lower codes take longer, because the buffer loop slows
+with the code current.
 
 ```
             im_spl              ib, ib2 (code x Im/16384; about Im during boost)
@@ -30,7 +31,7 @@ within microseconds.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 70 C |
 | PD | in | 1 powers the generator down and clamps VBIAS weakly to VSS |
-| SSEN | in | 1 regulates VSN to vnref (shifted source); 0 ties VSN to VSS |
+| SSEN | in | 1 regulates VSN to vnref (shifted source); 0 ties VSN to VSS, and the output then cannot go below the output device's own off current, which at 70 C lies far above the low codes, so the low end of the code range is lost in that mode. Every row of the specification is taken with SSEN at 1 |
 | CODE0 to CODE13 | in | output current code x Im/16384, CODE13 the most significant bit |
 | VDREF | in | drain voltage of the biased devices; the replica drain is held at it; sinks a copy of the code current |
 | VBIAS | out | gate voltage for hb_outn devices whose source is on VSN |
@@ -66,7 +67,8 @@ change from 0 to 1 takes effect at once, and the output then needs a new PD cycl
 Every figure in the table is from the schematic, from one whole run, `signoff run
 signoff/henbias.toml`, on the cells of commit 68980fe; the table was typed out from that
 run's logs by `python3 doc/results.py build/signoff/henbias/spec --corner tt --corner ss_cold
---corner ff_hot`. Each row gives its worst figure over the three corners and the run folder
+--corner ff_hot`, and the status of the two rows with SSEN at 0 adds what their reading time
+leaves out. Each row gives its worst figure over the three corners and the run folder
 it came from; mismatch_cv is the spread of 30 Monte Carlo samples at tt. The row
 buf_pm_codes was added after that run; its figure, 33.6 deg at ff_hot and code 2047, is from
 `signoff sim signoff/henbias.toml buf_ac --at code=2047,4095,8191` on the same cells.
@@ -90,8 +92,8 @@ buf_pm_codes was added after that run; its figure, 33.6 deg at ff_hot and code 2
 | model_accuracy | at most 15 % | no value | tt, ss_cold, ff_hot | not measured |
 | ssen_code1_hot | 0.5 to 2 | 5.772 | ss_cold_temp_70 | missed (stretch) |
 | supply_pd | at most 20 nA | 20.57 nA | ff_hot | missed (stretch) |
-| function_ssen_off | -15 to 15 % | 5.088 % | ff_hot_ssen_0 | met |
-| startup_ssen_off | -15 to 15 % | 4.284 % | ff_hot_ssen_0 | met |
+| function_ssen_off | -15 to 15 % | 5.088 % | ff_hot_ssen_0 | met at the bench's reading time, failing once settled |
+| startup_ssen_off | -15 to 15 % | 4.284 % | ff_hot_ssen_0 | met at the bench's reading time, failing once settled |
 | ready_held | at least 0.9 | 1 | ff_hot | met |
 | buf_ugf_1024 | at least 100 kHz | 107.5 kHz | ss_cold_code_1024 | met |
 | buf_pm_boost | at least 45 deg | 47.52 deg | ff_hot_boost_1_code_1024 | met |
@@ -116,9 +118,19 @@ stack fingers merged into m = N devices by layout/merge_fingers.py. The generato
 do not simulate the extracted core yet. On it, the wake bench at tt echoed 12.1 us against
 8.9 us on the schematic before signoff voided the run (doc/notes.rst, Drawn core), so wake_time is not met on the extracted core.
 
-A code step from 1024 to 1023 while awake (code_step bench, `signoff sim` at tt, schematic)
-moves the output by at most 14.8% of its final value, and it is back within 0.5% after
-6.4 us. A change of SSEN from 1 to 0 and back while awake (ssen_change) leaves the output
+A code step from 1024 to 1023 from the awake operating point (code_step bench, `signoff
+sim` at tt, schematic) moves the output by at most 14.8% of its final value, and it is back
+within 0.5% after 6.4 us. These figures hold from the awake operating point only. After a
+real wake the same step fails: at tt, on the schematic and on the extracted core alike, a
+step from 1024 or above to below 1024 drives the output below zero, and it takes several
+times as long to return. The CODE10 capacitor unit, unlike those of CODE11 to CODE13, is not
+held during the wake, so at a code of 1024 or more its bottom plate floats and rides up
+with x, and closing its switch pulls x down. The code is to be set under PD.
+
+function_ssen_off and startup_ssen_off are read about 20 us after the PD edge and 30 us
+after the supply ramp. With SSEN at 0 the output keeps drifting upward for milliseconds
+after a wake, and at ff_hot it passes 15% well before it settles, so function_ssen_off
+fails at steady state. A change of SSEN from 1 to 0 and back while awake (ssen_change) leaves the output
 within 0.0001%.
 
 The rows that are not met, and every part not built yet, are listed with their reasons in
