@@ -1,6 +1,6 @@
 CONFIG := signoff/henbias.toml
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {b = 1; next} b && /^name/ {gsub(/"/, "", $$3); print $$3; b = 0}' $(CONFIG))
-CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {gsub(/"/, "", $$3); print $$3; c = 0}' signoff/henbias.limits.toml)
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {c = 1; next} c && /^name/ {gsub(/"/, "", $$3); print $$3; c = 0}' signoff/henbias.limits.toml $(CONFIG))
 PYTHON ?= python3
 PYPKGS := numpy scipy matplotlib pytest
 
