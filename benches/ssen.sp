@@ -18,7 +18,29 @@ xoff doff 0 0 0 hb_outn
 
 .control
 set num_threads=1
-op
+
+* operating point, retried with gmin 1% higher each time while the cascode and the OUT mirror
+* disagree by over 10%, the mark of ngspice's transient fallback stopping before x settles
+let attempt = 0
+let held = 0
+while held < 0.5
+  op
+  let ib = abs(@m.xdut.xsplit.xpib.msky130_fd_pr__pfet_01v8_lvt[id])
+  let icas = abs(@m.xdut.xcore.xbuf.xcascode.msky130_fd_pr__nfet_01v8_lvt[id])
+  let x_balance = icas / ib - 1
+  if abs(x_balance) < 0.1
+    let held = 1
+  else
+    let attempt = attempt + 1
+    if attempt > 7
+      let held = 1
+    end
+    let gmin_next = 1e-15 * (1 + 0.01 * attempt)
+    option gmin = $&gmin_next
+  end
+end
+echo "op_attempts = $&attempt"
+echo "x_balance = $&x_balance"
 let im = @m.xdut.xmaster.xmref.msky130_fd_pr__nfet_01v8[id]
 let iout = i(viout)
 let ioff = -i(vdoff)

@@ -120,15 +120,18 @@ xcouple follower_gate IB sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 mult=4
 * servo centring the summing node on the diode level
 * charge it puts on the follower gate also lifts the summing node, so its transconductance must
 * stay well under the replica's at the lowest code; the tail is a fixed fraction of a nanoampere
-xservo_x servo_load IB servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body effect drops the tail far enough to keep the pair saturated at ss_cold
-xservo_ref servo_out IB2 servo_tail VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pair is thick oxide, so its tail sits 0.57 to 0.8 v below x: the follower gate can then
+* go the 0.45 v below x that code 16 needs with fast devices at 70 c, and the x side keeps
+* its drain-source voltage with x near vdd - 0.2 v at ss_cold, code 16383
+xservo_x servo_load IB servo_tail VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xservo_ref servo_out IB2 servo_tail VSS sky130_fd_pr__nfet_g5v0d10v5 l=4 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xservo_block follower_gate follower_gate servo_out servo_out sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, so a follower gate below the tail (ssen at 0, code 1) cannot draw the tail through the reference device
 xservo_load servo_load servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ not lvt, whose leakage matches the tail at ff_hot
 xservo_copy follower_gate servo_load VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2 nf=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xservo_tail servo_tail servo_bias VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xservo_bias servo_bias servo_bias VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.84 nf=1 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xservo_feed servo_bias servo_top VDD VDD sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/150 of the top diode
-xservo_top servo_top servo_top VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=4 nf=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xservo_feed servo_bias servo_top VDD VDD sky130_fd_pr__pfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/600 of the top diode
+xservo_top servo_top servo_top VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=1 m=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a servo still pulling after the wake moves the output by its current over the code current
 xservo_source servo_top VBN VSS VSS sky130_fd_pr__nfet_01v8 l=8 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about im/20
 
 * follower, width switched at constant current

@@ -122,8 +122,9 @@ def generate(keys):
     generators = []
     for index, (model, w, l) in enumerate(keys):
         if model.startswith("res"):
-            # segments of a length on the 10 nm grid, or the snake leaves slivers
-            segments = 2 * max(1, int(round(l / 33.0)))
+            # about thirty segments, where Magic's extracted length of the snake comes within
+            # 0.3% of its drawn length, each on the 10 nm grid, or the snake leaves slivers
+            segments = 32
             while segments > 2 and abs(l * 100 / segments - round(l * 100 / segments)) > 1e-6:
                 segments -= 2
             generator = "%s_0p35 k%d w %g l %g nx %d snake 1" % (model, index, w, l / segments, segments)
