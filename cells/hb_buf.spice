@@ -1,4 +1,4 @@
-.subckt hb_buf VDD VSS PD READY BOOST VBP VBN VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS
+.subckt hb_buf VDD VSS PD READY BOOST RAISE VBP VBN VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS
 
 * mode logic
 xinv_pd_n pd_b PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,12 +73,17 @@ xgain gate IB2 VSS sky130_fd_pr__res_high_po w=0.35 l=330 $ gain of about 5 with
 xreplica d VBFB VSN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 m=620 mult=620 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the output device's own line
 
 * summing node capacitance
-xcap_x IB VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcap_x IB x_lead sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcap_10 IB bottom_10 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2 $ codes below 1024 only, where the replica's gate-drain zero sits closest to the crossing
 xcap_11 IB bottom_11 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1 mult=1
 xcap_12 IB bottom_12 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2 mult=2
 xcap_13 IB bottom_13 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4 mult=4
 xcancel IB load_all sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ takes back the charge that the opened wide source pushes onto the follower gate when boost ends
+
+* lead of the fixed unit, a zero near 110 kHz that tracks the crossing over the passive
+* corners; shorted while raise is high, so the end of boost sees the unit whole
+xlead x_lead VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xlead_short x_lead RAISE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit switches
 * an open unit leaves its bottom plate floating on the leakage of its switch, so it closes

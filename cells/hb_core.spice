@@ -17,5 +17,5 @@ xoffn IM_N PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 m=1 mult=1 ad=0
 
 xref VDD VSS PD IM_P vnref hb_ref
 xreg VDD VSS PD SSEN RAISE IM_P IM_N vnref VSN VSNS READY hb_reg
-xbuf VDD VSS PD READY BOOST IM_P IM_N VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS hb_buf
+xbuf VDD VSS PD READY BOOST RAISE IM_P IM_N VDREF IB IB2 CODE10 CODE11 CODE12 CODE13 VSN VBFB VBIAS hb_buf
 .ends hb_core
